@@ -1,0 +1,37 @@
+# dingle-ramp delay generator
+PYTHON ?= python3
+CONFIG = signoff/delay_generator.toml
+CELLS = mirror_trim ramp_node trip_inverter trigger_control pulse_shaper
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all setup netlists delay test pytest signoff sim-%
+
+all: delay
+
+setup:
+	scripts/setup.sh
+
+netlists: $(NETLISTS)
+
+xschem/mirror_trim.sch: xschem/gen_mirror_trim.py
+	$(PYTHON) xschem/gen_mirror_trim.py
+
+build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
+	scripts/netlist.sh $< build/netlist
+
+# typical delay at mid code
+delay: netlists
+	signoff sim $(CONFIG) delay --corner tt
+
+# one bench at typical while designing, e.g. make sim-code_sweep
+sim-%: netlists
+	signoff sim $(CONFIG) $* --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG); status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+test: pytest signoff

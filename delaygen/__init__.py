@@ -1,0 +1,1 @@
+"""Trim procedure, bench drivers and waveform figures of the delay generator."""
