@@ -10,7 +10,9 @@ about 0.96 V at L = 0.5 um and 0.99 V at L = 1 um (tt, Vds = 0), so at a gate
 of 0.9 V the PMOS is in weak inversion (0.2 uA for W = 1 um against 17 uA for
 the NMOS). At slow it would be worse.
 
-The p device is now pfet_01v8_lvt with L = 0.5 um. With Wp/Wn = 4.25/3.3 the
-trip point is 0.896 V at tt, and (VDD - V_trip) moves by +1.5 % at -40 C and
+The p device is now pfet_01v8_lvt. At L = 0.5 um with Wp/Wn = 4.25/3.3 the
+trip point was 0.896 V at tt, and (VDD - V_trip) moves by +1.5 % at -40 C and
 -1.6 % at 85 C (1.8 V). nfet_01v8_lvt for the n side was also tried and gave
 about twice that temperature drift, so the n side stays nfet_01v8.
+Both lengths later went to 0.35 um to shorten the halt at slow (see
+trip_inverter-slow_lag.rst).
