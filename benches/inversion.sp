@@ -21,8 +21,6 @@ echo "vtrip_v = $&vtrip_v"
 set vtrip_run = $&vtrip_v
 destroy all
 
-let margin_worst = 1e3
-let halt_worst = -1e3
 foreach step 0 31
   alterparam code = $step
   reset
@@ -43,18 +41,7 @@ foreach step 0 31
   echo "margin_mv_code$step = $&margin"
   echo "halt_mv_code$step = $&halt"
   echo "cross_to_dis_ps_code$step = $&cross_to_dis_ps"
-  set margin_run = $&margin
-  set halt_run = $&halt
-  setplot const
-  if $margin_run < margin_worst
-    let margin_worst = $margin_run
-  end
-  if $halt_run > halt_worst
-    let halt_worst = $halt_run
-  end
   destroy all
 end
-echo "margin_mv = $&margin_worst"
-echo "halt_mv = $&halt_worst"
 .endc
 .end

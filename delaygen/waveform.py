@@ -122,6 +122,30 @@ def step_figures(delays):
     }
 
 
+PER_CODE = re.compile(r"^(margin_mv|halt_mv)_code(\d+)\s*=\s*(\S+)\s*$")
+
+
+def inversion_figures(text, codes=(0, 31)):
+    """Worst capacitor margin (lowest) and halt depth (highest) over the codes a deck printed."""
+    values = {"margin_mv": {}, "halt_mv": {}}
+    for line in text.splitlines():
+        match = PER_CODE.match(line.strip())
+        if not match:
+            continue
+        name, code = match.group(1), int(match.group(2))
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise WaveformError(f"garbled line: {line.strip()!r}") from None
+        if not math.isfinite(value) or code in values[name]:
+            raise WaveformError(f"bad or repeated line: {line.strip()!r}")
+        values[name][code] = value
+    for name, found in values.items():
+        if sorted(found) != sorted(codes):
+            raise WaveformError(f"{name} printed for codes {sorted(found)}, expected {list(codes)}")
+    return {"margin_mv": min(values["margin_mv"].values()), "halt_mv": max(values["halt_mv"].values())}
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -139,8 +163,11 @@ def main(argv=None):
         elif argv == ["code_sweep"]:
             with open(os.path.join(folder, "run.log")) as handle:
                 print_figures(step_figures(read_sweep(handle.read())))
+        elif argv == ["inversion"]:
+            with open(os.path.join(folder, "run.log")) as handle:
+                print_figures(inversion_figures(handle.read()))
         else:
-            print("usage: python3 -m delaygen.waveform pulse_train|code_sweep", file=sys.stderr)
+            print("usage: python3 -m delaygen.waveform pulse_train|code_sweep|inversion", file=sys.stderr)
             return 2
     except (WaveformError, OSError) as error:
         print(f"waveform: {error}", file=sys.stderr)

@@ -103,3 +103,28 @@ def test_garbled_table_fails(tmp_path):
         waveform.read_table(str(path), ["time", "v(out)"])
     with pytest.raises(waveform.WaveformError):
         waveform.read_table(str(tmp_path / "absent.dat"), ["time"])
+
+
+def inversion_text(margins, halts):
+    lines = []
+    for code, margin, halt in zip((0, 31), margins, halts):
+        lines += [f"margin_mv_code{code} = {margin}", f"halt_mv_code{code} = {halt}", f"ramp_min_v_code{code} = 0.7"]
+    return "\n".join(lines)
+
+
+def test_inversion_takes_the_worst_code_in_either_order():
+    for margins, halts in (((75.2, 120.0), (90.0, 145.0)), ((120.0, 75.2), (145.0, 90.0))):
+        figures = waveform.inversion_figures(inversion_text(margins, halts))
+        assert figures == {"margin_mv": 75.2, "halt_mv": 145.0}
+
+
+def test_negative_margin_is_kept():
+    assert waveform.inversion_figures(inversion_text((-2.7, 40.0), (176.0, 130.0)))["margin_mv"] == -2.7
+
+
+@pytest.mark.parametrize("text", ["", "margin_mv_code0 = 75\nhalt_mv_code0 = 90",
+                                  inversion_text((75, 80), (90, 95)).replace("= 80", "= failed"),
+                                  inversion_text((75, 80), (90, 95)) + "\nmargin_mv_code31 = 81"])
+def test_missing_or_garbled_inversion_fails(text):
+    with pytest.raises(waveform.WaveformError):
+        waveform.inversion_figures(text)

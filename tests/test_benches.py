@@ -1,0 +1,101 @@
+"""The sign-off decks and the trim bench, run on a stand-in with a known delay."""
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from delaygen import ngspice, trim_bench, waveform
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HEADER = ".temp 27\n.param vdd=1.8\n"
+
+
+def known_delay_ns(code):
+    return 5.0 - 0.05 * code
+
+
+@pytest.fixture
+def fake_root(tmp_path):
+    """A project root whose top level is the stand-in."""
+    for name in ("benches/delay.sp", "benches/code_sweep.sp", "benches/pulse_train.sp", "benches/fixture.spice"):
+        os.makedirs(tmp_path / os.path.dirname(name), exist_ok=True)
+        shutil.copy(os.path.join(ROOT, name), tmp_path / name)
+    os.makedirs(tmp_path / "spice")
+    shutil.copy(os.path.join(ROOT, "tests/cases/fake_delay_generator.spice"), tmp_path / "spice/delay_generator.spice")
+    return tmp_path
+
+
+def run_deck(root, bench):
+    with open(root / "benches" / bench) as handle:
+        title, body = handle.read().split("\n", 1)
+    deck = root / "run.sp"
+    deck.write_text("\n".join([title, HEADER, body.replace("$ROOT", str(root))]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=root, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def test_delay_deck(fake_root):
+    figures = ngspice.read_figures(run_deck(fake_root, "delay.sp"), ["delay_ns"])
+    assert figures["delay_ns"] == pytest.approx(known_delay_ns(16), abs=0.005)
+
+
+def test_code_sweep_deck(fake_root):
+    delays = waveform.read_sweep(run_deck(fake_root, "code_sweep.sp"))
+    assert delays == pytest.approx([known_delay_ns(code) for code in range(32)], abs=0.005)
+    figures = waveform.step_figures(delays)
+    assert figures["min_step_ps"] == pytest.approx(50, abs=5)
+    assert figures["step_ratio"] == pytest.approx(1.0, abs=0.1)
+    assert figures["max_step_pct"] == pytest.approx(0.05 / known_delay_ns(31) * 100, abs=0.15)
+
+
+def test_pulse_train_deck(fake_root):
+    run_deck(fake_root, "pulse_train.sp")
+    table = waveform.read_table(str(fake_root / "pulse_train.dat"), ["time", "v(trig)", "v(out)", "v(vdd)", "i(vdd)"])
+    figures = waveform.pulse_train_figures(table["time"], table["v(trig)"], table["v(out)"], table["i(vdd)"],
+                                           float(table["v(vdd)"][0]), periodic=8)
+    assert figures["delay_ns"] == pytest.approx(known_delay_ns(16), abs=0.01)
+    assert figures["pulse_errors"] == 0
+    assert figures["swing_pct"] == pytest.approx(100, abs=0.5)
+    # the stand-in's OUT is a controlled source, so VDD carries only its 18k
+    assert figures["idd_ua"] == pytest.approx(100, rel=0.01)
+
+
+def test_trim_bench(fake_root, monkeypatch, capsys):
+    header = fake_root / "header.spice"
+    header.write_text(HEADER)
+    netlist = fake_root / "cells.spice"
+    netlist.write_text("* no cells\n")
+    monkeypatch.chdir(fake_root)
+    for name, value in dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=fake_root,
+                            SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27").items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.delenv("SIGNOFF_TRIM_VDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_TRIM_TEMP", raising=False)
+    assert trim_bench.main() == 0
+    figures = ngspice.read_figures(capsys.readouterr().out, ["code", "delay_ns", "probe_8_ns", "probe_24_ns"])
+    # a + b / (48 + code) through 4.6 ns at 8 and 3.8 ns at 24 is nearest 5.0 ns at code 2
+    assert figures["probe_8_ns"] == pytest.approx(4.6, abs=0.005)
+    assert figures["probe_24_ns"] == pytest.approx(3.8, abs=0.005)
+    assert figures["code"] == 2
+    assert figures["delay_ns"] == pytest.approx(4.9, abs=0.005)
+
+
+def test_trim_bench_fails_when_the_simulation_fails(fake_root, monkeypatch):
+    (fake_root / "spice/delay_generator.spice").write_text("* empty\n")
+    header = fake_root / "header.spice"
+    header.write_text(HEADER)
+    monkeypatch.chdir(fake_root)
+    for name, value in dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=header, SIGNOFF_DIR=fake_root,
+                            SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27").items():
+        monkeypatch.setenv(name, str(value))
+    assert trim_bench.main() == 1
+
+
+def test_trim_condition_replaces_the_header_condition():
+    header = "* run at slow\n.temp -40\n.param vdd=1.62\n.param trim_vdd=1.8\n.option seed=3\n"
+    lines = trim_bench.condition_header(header, "1.8", "27").splitlines()
+    assert lines.count(".temp 27") == 1 and ".temp -40" not in lines
+    assert lines.count(".param vdd=1.8") == 1 and ".param vdd=1.62" not in lines
+    assert ".param trim_vdd=1.8" in lines and ".option seed=3" in lines
