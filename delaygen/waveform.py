@@ -87,24 +87,34 @@ def pulse_train_figures(time, trig, out, supply_current, vdd, periodic):
 
 
 SWEEP_LINE = re.compile(r"^code_delay\s+(\S+)\s+(\S+)\s*$")
+MARGIN_LINE = re.compile(r"^margin_mv_code(\S+)\s*=\s*(\S+)\s*$")
+HALT_LINE = re.compile(r"^halt_mv_code(\S+)\s*=\s*(\S+)\s*$")
+
+
+def values_by_code(text, pattern, codes):
+    """Values of the lines that match pattern (code, value), each of codes exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        try:
+            code, value = int(float(match.group(1))), float(match.group(2))
+        except ValueError:
+            raise WaveformError(f"garbled line: {line.strip()!r}") from None
+        if code in found or code not in codes or not math.isfinite(value):
+            raise WaveformError(f"bad or repeated line: {line.strip()!r}")
+        found[code] = value
+    if sorted(found) != sorted(codes):
+        raise WaveformError(f"lines for codes {sorted(found)}, expected {list(codes)}")
+    return found
 
 
 def read_sweep(text, codes=32):
     """Delays by code from lines 'code_delay CODE DELAY_NS'; every code exactly once."""
-    delays = {}
-    for line in text.splitlines():
-        match = SWEEP_LINE.match(line.strip())
-        if not match:
-            continue
-        try:
-            code, delay = int(float(match.group(1))), float(match.group(2))
-        except ValueError:
-            raise WaveformError(f"garbled sweep line: {line.strip()!r}") from None
-        if code in delays or not 0 <= code < codes or not math.isfinite(delay) or delay <= 0:
-            raise WaveformError(f"bad sweep line: {line.strip()!r}")
-        delays[code] = delay
-    if sorted(delays) != list(range(codes)):
-        raise WaveformError(f"sweep holds codes {sorted(delays)}, expected 0 to {codes - 1}")
+    delays = values_by_code(text, SWEEP_LINE, range(codes))
+    if min(delays.values()) <= 0:
+        raise WaveformError("a sweep delay is not positive")
     return [delays[code] for code in range(codes)]
 
 
@@ -122,28 +132,10 @@ def step_figures(delays):
     }
 
 
-PER_CODE = re.compile(r"^(margin_mv|halt_mv)_code(\d+)\s*=\s*(\S+)\s*$")
-
-
 def inversion_figures(text, codes=(0, 31)):
     """Worst capacitor margin (lowest) and halt depth (highest) over the codes a deck printed."""
-    values = {"margin_mv": {}, "halt_mv": {}}
-    for line in text.splitlines():
-        match = PER_CODE.match(line.strip())
-        if not match:
-            continue
-        name, code = match.group(1), int(match.group(2))
-        try:
-            value = float(match.group(3))
-        except ValueError:
-            raise WaveformError(f"garbled line: {line.strip()!r}") from None
-        if not math.isfinite(value) or code in values[name]:
-            raise WaveformError(f"bad or repeated line: {line.strip()!r}")
-        values[name][code] = value
-    for name, found in values.items():
-        if sorted(found) != sorted(codes):
-            raise WaveformError(f"{name} printed for codes {sorted(found)}, expected {list(codes)}")
-    return {"margin_mv": min(values["margin_mv"].values()), "halt_mv": max(values["halt_mv"].values())}
+    return {"margin_mv": min(values_by_code(text, MARGIN_LINE, codes).values()),
+            "halt_mv": max(values_by_code(text, HALT_LINE, codes).values())}
 
 
 def print_figures(figures):

@@ -62,7 +62,9 @@ def test_pulse_train_deck(fake_root):
     assert figures["idd_ua"] == pytest.approx(100, rel=0.01)
 
 
-def test_trim_bench(fake_root, monkeypatch, capsys):
+@pytest.fixture
+def trim_run(fake_root, monkeypatch):
+    """What signoff gives the trim command: a header at 1.8 V and 27 C and an empty cell netlist."""
     header = fake_root / "header.spice"
     header.write_text(HEADER)
     netlist = fake_root / "cells.spice"
@@ -73,6 +75,10 @@ def test_trim_bench(fake_root, monkeypatch, capsys):
         monkeypatch.setenv(name, str(value))
     monkeypatch.delenv("SIGNOFF_TRIM_VDD", raising=False)
     monkeypatch.delenv("SIGNOFF_TRIM_TEMP", raising=False)
+    return fake_root
+
+
+def test_trim_bench(trim_run, capsys):
     assert trim_bench.main() == 0
     figures = ngspice.read_figures(capsys.readouterr().out, ["code", "delay_ns", "probe_8_ns", "probe_24_ns"])
     # a + b / (48 + code) through 4.6 ns at 8 and 3.8 ns at 24 is nearest 5.0 ns at code 2
@@ -82,14 +88,8 @@ def test_trim_bench(fake_root, monkeypatch, capsys):
     assert figures["delay_ns"] == pytest.approx(4.9, abs=0.005)
 
 
-def test_trim_bench_fails_when_the_simulation_fails(fake_root, monkeypatch):
-    (fake_root / "spice/delay_generator.spice").write_text("* empty\n")
-    header = fake_root / "header.spice"
-    header.write_text(HEADER)
-    monkeypatch.chdir(fake_root)
-    for name, value in dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=header, SIGNOFF_DIR=fake_root,
-                            SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27").items():
-        monkeypatch.setenv(name, str(value))
+def test_trim_bench_fails_when_the_simulation_fails(trim_run):
+    (trim_run / "spice/delay_generator.spice").write_text("* empty\n")
     assert trim_bench.main() == 1
 
 
