@@ -4,7 +4,7 @@ CONFIG = signoff/delay_generator.toml
 CELLS = mirror_trim ramp_node trip_inverter trigger_control pulse_shaper
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists delay test pytest signoff sim-%
+.PHONY: all setup netlists layout delay test pytest signoff sim-%
 
 all: delay
 
@@ -18,6 +18,12 @@ xschem/mirror_trim.sch: xschem/gen_mirror_trim.py
 
 build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $< build/netlist
+
+# each leaf, then the top that places them
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl scripts/magic.sh
+	scripts/magic.sh $<
 
 # typical delay at mid code
 delay: netlists

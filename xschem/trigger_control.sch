@@ -131,10 +131,10 @@ C {lab_pin.sym} 430 0 0 0 {name=l22 lab=ARM_B}
 C {lab_pin.sym} 470 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 470 0 0 1 {name=l24 lab=VSS}
 T {minimum: drives the latch only} 390 45 0 0 0.2 0.2 {}
-T {PRE_B} 700 -550 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=Mprecharge_p
+T {PRE_B = NOR(ARM_B, LATCHED), precharge again once latched} 700 -600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -450 0 0 {name=Mprecharge_p
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -146,11 +146,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -330 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 680 -300 0 0 {name=l26 lab=ARM_B}
+C {lab_pin.sym} 720 -480 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 680 -450 0 0 {name=l26 lab=ARM_B}
+C {lab_pin.sym} 720 -420 0 1 {name=l121 lab=pre_mid}
+C {lab_pin.sym} 720 -450 0 1 {name=l28 lab=VDD}
+T {W=2: PRE_B rises before DIS, two in series} 760 -465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=Mprecharge_latched_p
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -330 0 1 {name=l122 lab=pre_mid}
+C {lab_pin.sym} 680 -300 0 0 {name=l123 lab=LATCHED}
 C {lab_pin.sym} 720 -270 0 1 {name=l27 lab=PRE_B}
-C {lab_pin.sym} 720 -300 0 1 {name=l28 lab=VDD}
-T {W=1: PRE_B rises before DIS} 640 -255 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 -300 0 1 {name=l124 lab=VDD}
+T {W=2: PRE_B rises before DIS, two in series} 760 -315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mprecharge_n
 L=0.15
 W=0.5
@@ -170,6 +189,25 @@ C {lab_pin.sym} 680 0 0 0 {name=l30 lab=ARM_B}
 C {lab_pin.sym} 720 30 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {name=l32 lab=VSS}
 T {W=0.5: PRE_B fall has the low phase} 640 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 150 0 0 {name=Mprecharge_latched_n
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 720 120 0 1 {name=l125 lab=PRE_B}
+C {lab_pin.sym} 680 150 0 0 {name=l126 lab=LATCHED}
+C {lab_pin.sym} 720 180 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 720 150 0 1 {name=l128 lab=VSS}
+T {W=1: precharge resumes soon after the trip} 640 195 0 0 0.2 0.2 {}
 T {DIS, the one stage from TRIP} 950 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 950 -450 0 0 {name=Mdis_arm_p
 L=0.15
