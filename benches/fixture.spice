@@ -1,5 +1,9 @@
 * Bench fixture around delay_generator. The deck sets code and drives trig_src.
 
+* EN rises at en_at and TRIM steps from code_from to code at write_at; the defaults hold both static
+.param en_at=0 write_at=1 code_from=code
+.func trimbit(c, k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
+
 * supply and reference
 VDD vdd 0 {vdd}
 IREF 0 iref 10u
@@ -7,13 +11,13 @@ RIREF iref 0 5meg
 CIREF iref 0 0.5p
 
 * static pins through 10k
-VEN en_src 0 {vdd}
+VEN en_src 0 pwl(0 {vdd*(en_at<=0)} {en_at+1p} {vdd*(en_at<=0)} {en_at+101p} {vdd})
 REN en_src en 10k
-VTRIM4 trim4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
-VTRIM3 trim3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}
-VTRIM2 trim2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VTRIM1 trim1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VTRIM0 trim0_src 0 {vdd*(code-2*floor(code/2))}
+VTRIM4 trim4_src 0 pwl(0 {vdd*trimbit(code_from,4)} {write_at} {vdd*trimbit(code_from,4)} {write_at+100p} {vdd*trimbit(code,4)})
+VTRIM3 trim3_src 0 pwl(0 {vdd*trimbit(code_from,3)} {write_at} {vdd*trimbit(code_from,3)} {write_at+100p} {vdd*trimbit(code,3)})
+VTRIM2 trim2_src 0 pwl(0 {vdd*trimbit(code_from,2)} {write_at} {vdd*trimbit(code_from,2)} {write_at+100p} {vdd*trimbit(code,2)})
+VTRIM1 trim1_src 0 pwl(0 {vdd*trimbit(code_from,1)} {write_at} {vdd*trimbit(code_from,1)} {write_at+100p} {vdd*trimbit(code,1)})
+VTRIM0 trim0_src 0 pwl(0 {vdd*trimbit(code_from,0)} {write_at} {vdd*trimbit(code_from,0)} {write_at+100p} {vdd*trimbit(code,0)})
 RTRIM4 trim4_src trim4 10k
 RTRIM3 trim3_src trim3 10k
 RTRIM2 trim2_src trim2 10k

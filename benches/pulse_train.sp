@@ -1,4 +1,4 @@
-* pulse_train: eight triggers at 50 MHz, then one held high for 1 us
+* pulse_train: eight triggers at 50 MHz, one held high for 1 us, then 0.5 us at rest
 .param code=16
 .include $ROOT/spice/delay_generator.spice
 .include $ROOT/benches/fixture.spice
@@ -11,13 +11,13 @@ VTRIG trig_src 0 pwl(0 0
 + 105n 0 105.1n {vdd} 115n {vdd} 115.1n 0
 + 125n 0 125.1n {vdd} 135n {vdd} 135.1n 0
 + 145n 0 145.1n {vdd} 155n {vdd} 155.1n 0
-+ 165n 0 165.1n {vdd})
-.save v(trig) v(out) v(vdd) i(vdd)
++ 165n 0 165.1n {vdd} 1165n {vdd} 1165.1n 0)
+.save v(trig) v(out) v(vdd) i(vdd) v(xdut.ramp) v(xdut.trip)
 .control
 set num_threads=1
-tran 50p 1.17u
+tran 50p 1.665u
 set wr_singlescale
 set wr_vecnames
-wrdata pulse_train.dat v(trig) v(out) v(vdd) i(vdd)
+wrdata pulse_train.dat v(trig) v(out) v(vdd) i(vdd) v(xdut.ramp) v(xdut.trip)
 .endc
 .end

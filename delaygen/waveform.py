@@ -55,7 +55,7 @@ def average(time, values, start, stop):
 
 
 def pulse_train_figures(time, trig, out, supply_current, vdd, periodic):
-    """Figures of a train of `periodic` whole trigger periods followed by one held trigger.
+    """Figures of a train of `periodic` whole trigger periods, one held trigger and a rest.
 
     supply_current is the current of the VDD source as ngspice gives it (negative
     while the source delivers), so the supply current is its negated average.
@@ -64,6 +64,7 @@ def pulse_train_figures(time, trig, out, supply_current, vdd, periodic):
     starts = crossings(time, trig, half)
     if len(starts) != periodic + 1:
         raise WaveformError(f"found {len(starts)} trigger edges, expected {periodic + 1}")
+    held_fall = held_trigger_fall(time, trig, half, starts[-1])
     edges = crossings(time, out, half)
     bounds = list(starts[1:]) + [time[-1]]
     delays, errors = [], 0
@@ -76,7 +77,7 @@ def pulse_train_figures(time, trig, out, supply_current, vdd, periodic):
     if len(delays) < periodic:
         raise WaveformError(f"only {len(delays)} of {periodic} triggers gave an output edge")
     low = numpy.interp(starts[-1], time, out)
-    high = out[-1]
+    high = numpy.interp(held_fall, time, out)
     return {
         "idd_ua": -average(time, supply_current, starts[0], starts[-1]) * 1e6,
         "delay_ns": float(numpy.mean(delays)) * 1e9,
@@ -84,6 +85,164 @@ def pulse_train_figures(time, trig, out, supply_current, vdd, periodic):
         "pulse_errors": errors,
         "swing_pct": (high - low) / vdd * 100,
     }
+
+
+def held_trigger_fall(time, trig, half, held_start):
+    """Time at which the last, held trigger falls; the record must go on after it."""
+    falls = crossings(time, trig, half, rising=False)
+    falls = falls[falls > held_start]
+    if len(falls) != 1:
+        raise WaveformError(f"the held trigger falls {len(falls)} times, expected once")
+    return float(falls[0])
+
+
+def hold_figures(time, trig, out, supply_current, ramp, trip, vdd, settle=50e-9):
+    """Supply current and ramp state while the last trigger is held after its trip, and at rest after it.
+
+    The held window runs from `settle` after the held trigger's output edge to its
+    fall, the rest window from `settle` after that fall to the end of the record.
+    """
+    half = vdd / 2
+    held_start = crossings(time, trig, half)[-1]
+    held_fall = held_trigger_fall(time, trig, half, held_start)
+    edges = crossings(time, out, half)
+    edges = edges[(edges > held_start) & (edges < held_fall)]
+    if len(edges) == 0:
+        raise WaveformError("the held trigger gave no output edge")
+    held = (edges[0] + settle, held_fall)
+    rest = (held_fall + settle, time[-1])
+    if held[1] - held[0] < settle or rest[1] - rest[0] < settle:
+        raise WaveformError("the held or the rest window is shorter than the settle time")
+    inside = (time >= held[0]) & (time <= held[1])
+    held_ua = -average(time, supply_current, *held) * 1e6
+    rest_ua = -average(time, supply_current, *rest) * 1e6
+    return {
+        "held_idd_ua": held_ua,
+        "rest_idd_ua": rest_ua,
+        "hold_excess_ua": held_ua - rest_ua,
+        "held_ramp_min_v": float(numpy.min(ramp[inside])),
+        "held_trip_max_v": float(numpy.max(trip[inside])),
+    }
+
+
+def trigger_delays(time, trig, out, vdd):
+    """(low time before, delay) of every trigger; the first follows the operating point.
+
+    A trigger whose output gives no rising edge before the next trigger has no delay.
+    """
+    half = vdd / 2
+    rises = crossings(time, trig, half)
+    falls = crossings(time, trig, half, rising=False)
+    edges = crossings(time, out, half)
+    if len(rises) == 0:
+        raise WaveformError("no trigger edge")
+    result = []
+    for index, rise in enumerate(rises):
+        before = falls[falls < rise]
+        low = rise - before[-1] if len(before) else math.inf
+        stop = rises[index + 1] if index + 1 < len(rises) else time[-1]
+        inside = edges[(edges > rise) & (edges <= stop)]
+        result.append((low, inside[0] - rise if len(inside) else None))
+    return result
+
+
+def recovery_low_time(triggers, rested_low, tolerance):
+    """Shortest low time from which every longer one keeps the delay within tolerance of a rested trigger's.
+
+    triggers holds (low time, delay) pairs; those with a low time of at least rested_low
+    set the rested delay and pass by definition.
+    """
+    rested = [delay for low, delay in triggers if low >= rested_low and delay is not None]
+    if not rested:
+        raise WaveformError("no rested trigger gave an output edge")
+    reference = float(numpy.mean(rested))
+    tested = sorted(((low, delay) for low, delay in triggers if low < rested_low), reverse=True)
+    shortest = min(low for low, delay in triggers if low >= rested_low)
+    for low, delay in tested:
+        if delay is None or abs(delay - reference) > tolerance:
+            break
+        shortest = low
+    return shortest, reference
+
+
+def recovery_figures(records, vdd, rested_low=20e-9):
+    """Shortest TRIG low time over the codes, with a quarter of the mean code step as tolerance.
+
+    records maps the codes 0 and 31 to their (time, trig, out) arrays.
+    """
+    if sorted(records) != [0, 31]:
+        raise WaveformError(f"recovery records for codes {sorted(records)}, expected [0, 31]")
+    triggers = {code: trigger_delays(*records[code], vdd) for code in records}
+    rested = {code: recovery_low_time(triggers[code], rested_low, math.inf)[1] for code in records}
+    step = (rested[0] - rested[31]) / 31
+    if step <= 0:
+        raise WaveformError("the rested delay does not fall from code 0 to code 31")
+    figures = {"quarter_step_ps": step / 4 * 1e12}
+    for code in records:
+        shortest, _ = recovery_low_time(triggers[code], rested_low, step / 4)
+        figures[f"low_min_ns_code{code}"] = shortest * 1e9
+        for low, delay in triggers[code]:
+            if low < rested_low:
+                name = f"error_ps_code{code}_low{low * 1e9:.1f}".replace(".", "p")
+                figures[name] = (delay - rested[code]) * 1e12 if delay is not None else math.nan
+    figures["low_min_ns"] = max(figures["low_min_ns_code0"], figures["low_min_ns_code31"])
+    return figures
+
+
+def settle_time(time, trig, out, vdd, event_at, reference, tolerance):
+    """Time from event_at to the first trigger from which every later delay lies within tolerance of reference."""
+    triggers = [(rise, delay) for rise, (_, delay) in zip(crossings(time, trig, vdd / 2), trigger_delays(time, trig, out, vdd))
+                if rise > event_at]
+    if len(triggers) < 2:
+        raise WaveformError("fewer than two triggers follow the event")
+    settled = None
+    for rise, delay in triggers:
+        if delay is None or abs(delay - reference) > tolerance:
+            settled = None
+        elif settled is None:
+            settled = rise
+    if settled is None:
+        raise WaveformError("the delay has not settled by the end of the record")
+    return settled - event_at
+
+
+def steady_delay(time, trig, out, vdd):
+    delays = [delay for _, delay in trigger_delays(time, trig, out, vdd)]
+    if None in delays:
+        raise WaveformError("a trigger of a steady run gave no output edge")
+    return float(numpy.mean(delays))
+
+
+def settle_figures(steady, wake, writes, vdd):
+    """Wake-up and TRIM settle times, each to a quarter of the code step near its new code.
+
+    steady maps the codes 16 and 24 to (time, trig, out) runs started in that state.
+    wake is (time, trig, out, en) with EN rising to code 16. writes maps (15, 16) and
+    (8, 24) to (time, trig, out, trim4), the write seen on TRIM4's source.
+    """
+    if sorted(steady) != [16, 24] or sorted(writes) != [(8, 24), (15, 16)]:
+        raise WaveformError("settle records must hold steady runs at 16 and 24 and the writes 15 to 16 and 8 to 24")
+    reference = {code: steady_delay(*steady[code], vdd) for code in steady}
+    half = vdd / 2
+    figures = {}
+    for (old, new), (time, trig, out, trim4) in sorted(writes.items()):
+        event = crossings(time, trim4, half, rising=trim4[-1] > trim4[0])
+        if len(event) != 1:
+            raise WaveformError(f"write {old} to {new}: {len(event)} TRIM4 edges, expected one")
+        before = [delay for rise, (_, delay) in zip(crossings(time, trig, half), trigger_delays(time, trig, out, vdd))
+                  if rise < event[0] and delay is not None]
+        if not before:
+            raise WaveformError(f"write {old} to {new}: no delay before the write")
+        step = abs(before[-1] - reference[new]) / abs(new - old)
+        figures[f"step_ps_{old}_{new}"] = step * 1e12
+        figures[f"settle_ns_{old}_{new}"] = settle_time(time, trig, out, vdd, event[0], reference[new], step / 4) * 1e9
+    time, trig, out, enable = wake
+    event = crossings(time, enable, half)
+    if len(event) != 1:
+        raise WaveformError(f"wake: {len(event)} EN edges, expected one")
+    figures["wake_ns"] = settle_time(time, trig, out, vdd, event[0], reference[16], figures["step_ps_15_16"] * 1e-12 / 4) * 1e9
+    figures["settle_ns"] = max(figures["settle_ns_15_16"], figures["settle_ns_8_24"])
+    return figures
 
 
 SWEEP_LINE = re.compile(r"^code_delay\s+(\S+)\s+(\S+)\s*$")
@@ -149,9 +308,26 @@ def main(argv=None):
     try:
         if argv == ["pulse_train"]:
             table = read_table(os.path.join(folder, "pulse_train.dat"),
-                               ["time", "v(trig)", "v(out)", "v(vdd)", "i(vdd)"])
-            print_figures(pulse_train_figures(table["time"], table["v(trig)"], table["v(out)"], table["i(vdd)"],
-                                              float(table["v(vdd)"][0]), periodic=8))
+                               ["time", "v(trig)", "v(out)", "v(vdd)", "i(vdd)", "v(xdut.ramp)", "v(xdut.trip)"])
+            signals = (table["time"], table["v(trig)"], table["v(out)"], table["i(vdd)"])
+            vdd = float(table["v(vdd)"][0])
+            print_figures(pulse_train_figures(*signals, vdd, periodic=8))
+            print_figures(hold_figures(*signals, table["v(xdut.ramp)"], table["v(xdut.trip)"], vdd))
+        elif argv == ["recovery"]:
+            records = {}
+            for code in (0, 31):
+                table = read_table(os.path.join(folder, f"recovery_code{code}"),
+                                   ["time", "v(trig)", "v(out)", "v(vdd)"])
+                records[code] = (table["time"], table["v(trig)"], table["v(out)"])
+            print_figures(recovery_figures(records, float(table["v(vdd)"][0])))
+        elif argv == ["wake_settle"]:
+            def record(name, *extra):
+                table = read_table(os.path.join(folder, name), ["time", "v(trig)", "v(out)", "v(vdd)", *extra])
+                return tuple(table[column] for column in ["time", "v(trig)", "v(out)", *extra]), float(table["v(vdd)"][0])
+            steady = {code: record(f"steady_code{code}")[0] for code in (16, 24)}
+            wake, vdd = record("wake_code16", "v(en_src)")
+            writes = {(15, 16): record("write_15_16", "v(trim4_src)")[0], (8, 24): record("write_8_24", "v(trim4_src)")[0]}
+            print_figures(settle_figures(steady, wake, writes, vdd))
         elif argv == ["code_sweep"]:
             with open(os.path.join(folder, "run.log")) as handle:
                 print_figures(step_figures(read_sweep(handle.read())))
@@ -159,7 +335,7 @@ def main(argv=None):
             with open(os.path.join(folder, "run.log")) as handle:
                 print_figures(inversion_figures(handle.read()))
         else:
-            print("usage: python3 -m delaygen.waveform pulse_train|code_sweep|inversion", file=sys.stderr)
+            print("usage: python3 -m delaygen.waveform pulse_train|recovery|wake_settle|code_sweep|inversion", file=sys.stderr)
             return 2
     except (WaveformError, OSError) as error:
         print(f"waveform: {error}", file=sys.stderr)

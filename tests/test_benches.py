@@ -18,7 +18,8 @@ def known_delay_ns(code):
 @pytest.fixture
 def fake_root(tmp_path):
     """A project root whose top level is the stand-in."""
-    for name in ("benches/delay.sp", "benches/code_sweep.sp", "benches/pulse_train.sp", "benches/fixture.spice"):
+    for name in ("benches/delay.sp", "benches/code_sweep.sp", "benches/pulse_train.sp", "benches/recovery.sp",
+                 "benches/fixture.spice"):
         os.makedirs(tmp_path / os.path.dirname(name), exist_ok=True)
         shutil.copy(os.path.join(ROOT, name), tmp_path / name)
     os.makedirs(tmp_path / "spice")
@@ -52,14 +53,30 @@ def test_code_sweep_deck(fake_root):
 
 def test_pulse_train_deck(fake_root):
     run_deck(fake_root, "pulse_train.sp")
-    table = waveform.read_table(str(fake_root / "pulse_train.dat"), ["time", "v(trig)", "v(out)", "v(vdd)", "i(vdd)"])
-    figures = waveform.pulse_train_figures(table["time"], table["v(trig)"], table["v(out)"], table["i(vdd)"],
-                                           float(table["v(vdd)"][0]), periodic=8)
+    table = waveform.read_table(str(fake_root / "pulse_train.dat"),
+                                ["time", "v(trig)", "v(out)", "v(vdd)", "i(vdd)", "v(xdut.ramp)", "v(xdut.trip)"])
+    signals = (table["time"], table["v(trig)"], table["v(out)"], table["i(vdd)"])
+    figures = waveform.pulse_train_figures(*signals, float(table["v(vdd)"][0]), periodic=8)
+    hold = waveform.hold_figures(*signals, table["v(xdut.ramp)"], table["v(xdut.trip)"], float(table["v(vdd)"][0]))
     assert figures["delay_ns"] == pytest.approx(known_delay_ns(16), abs=0.01)
     assert figures["pulse_errors"] == 0
     assert figures["swing_pct"] == pytest.approx(100, abs=0.5)
     # the stand-in's OUT is a controlled source, so VDD carries only its 18k
     assert figures["idd_ua"] == pytest.approx(100, rel=0.01)
+    assert hold["hold_excess_ua"] == pytest.approx(0, abs=0.5)
+    assert hold["held_ramp_min_v"] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_recovery_deck(fake_root):
+    # the stand-in has no memory, so every low phase down to 0.5 ns recovers
+    run_deck(fake_root, "recovery.sp")
+    records = {}
+    for code in (0, 31):
+        table = waveform.read_table(str(fake_root / f"recovery_code{code}"), ["time", "v(trig)", "v(out)"])
+        records[code] = (table["time"], table["v(trig)"], table["v(out)"])
+    figures = waveform.recovery_figures(records, 1.8)
+    assert figures["quarter_step_ps"] == pytest.approx(12.5, rel=0.01)
+    assert figures["low_min_ns"] == pytest.approx(0.5, abs=0.01)
 
 
 @pytest.fixture

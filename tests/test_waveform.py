@@ -12,17 +12,17 @@ def edge(time, at, rise=100e-12):
 
 
 def train(delays, extra_edge=None, supply_ua=85.0):
-    """Eight 50 MHz triggers and a held one; OUT follows each rise by its delay."""
-    time = numpy.arange(0, 400e-9, STEP)
+    """Eight 50 MHz triggers, a held one falling at 300 ns, then rest; OUT follows each rise by its delay."""
+    time = numpy.arange(0, 420e-9, STEP)
     trig = numpy.zeros_like(time)
     out = numpy.zeros_like(time)
     rises = [5e-9 + 20e-9 * k for k in range(9)]
     for k, rise in enumerate(rises):
-        fall = rise + 10e-9 if k < 8 else time[-1] + 1
+        fall = rise + 10e-9 if k < 8 else 300e-9
         trig += edge(time, rise) - edge(time, fall)
         out += edge(time, rise + delays[k]) - edge(time, fall + 0.5e-9)
     if extra_edge is not None:
-        out -= edge(time, extra_edge - 50e-9) - edge(time, extra_edge)
+        out -= edge(time, extra_edge - 20e-9) - edge(time, extra_edge)
     supply = numpy.full_like(time, -supply_ua * 1e-6)
     return time, trig * VDD, out * VDD, supply
 
@@ -46,7 +46,7 @@ def test_spread_does_not_depend_on_order():
 
 
 def test_second_edge_while_trigger_held_is_an_error():
-    figures = waveform.pulse_train_figures(*train([5e-9] * 9, extra_edge=300e-9), VDD, periodic=8)
+    figures = waveform.pulse_train_figures(*train([5e-9] * 9, extra_edge=250e-9), VDD, periodic=8)
     assert figures["pulse_errors"] == 1
 
 
@@ -128,3 +128,140 @@ def test_negative_margin_is_kept():
 def test_missing_or_garbled_inversion_fails(text):
     with pytest.raises(waveform.WaveformError):
         waveform.inversion_figures(text)
+
+
+def test_held_trigger_that_never_falls_fails():
+    time, trig, out, supply = train([5e-9] * 9)
+    trig[time > 290e-9] = VDD
+    with pytest.raises(waveform.WaveformError):
+        waveform.pulse_train_figures(time, trig, out, supply, VDD, periodic=8)
+
+
+def hold_record(held_ua, rest_ua):
+    time, trig, out, supply = train([5e-9] * 9)
+    supply = numpy.where(time < 302e-9, -held_ua * 1e-6, -rest_ua * 1e-6)
+    ramp = numpy.full_like(time, VDD)
+    ramp[(time > 230e-9) & (time < 231e-9)] = 1.7
+    trip = numpy.zeros_like(time)
+    trip[(time > 260e-9) & (time < 261e-9)] = 0.1
+    return time, trig, out, supply, ramp, trip
+
+
+def test_known_hold_figures():
+    figures = waveform.hold_figures(*hold_record(80.0, 39.0), VDD)
+    assert figures["held_idd_ua"] == pytest.approx(80.0, rel=1e-6)
+    assert figures["rest_idd_ua"] == pytest.approx(39.0, rel=1e-6)
+    assert figures["hold_excess_ua"] == pytest.approx(41.0, rel=1e-6)
+    assert figures["held_ramp_min_v"] == pytest.approx(1.7)
+    assert figures["held_trip_max_v"] == pytest.approx(0.1)
+
+
+def test_hold_excess_keeps_its_sign():
+    assert waveform.hold_figures(*hold_record(39.0, 80.0), VDD)["hold_excess_ua"] == pytest.approx(-41.0, rel=1e-6)
+
+
+def test_hold_without_output_edge_fails():
+    time, trig, out, supply, ramp, trip = hold_record(80.0, 39.0)
+    out[time > 165e-9] = 0
+    with pytest.raises(waveform.WaveformError):
+        waveform.hold_figures(time, trig, out, supply, ramp, trip, VDD)
+
+
+def trigger_record(events, end):
+    """TRIG and OUT for (rise, width, delay) events; a delay of None gives no output edge."""
+    time = numpy.arange(0, end, STEP)
+    trig = numpy.zeros_like(time)
+    out = numpy.zeros_like(time)
+    for rise, width, delay in events:
+        trig += edge(time, rise) - edge(time, rise + width)
+        if delay is not None:
+            out += edge(time, rise + delay) - edge(time, rise + width + 0.2e-9)
+    return time, trig * VDD, out * VDD
+
+
+def recovery_record(rested, errors_ps):
+    """Pairs of a full trigger, a low phase of 3, 2, 1 and 0.5 ns, a test trigger and 30 ns of rest."""
+    events, start = [], 5e-9
+    for low, error in zip((3e-9, 2e-9, 1e-9, 0.5e-9), errors_ps):
+        events.append((start, 10e-9, rested))
+        delay = None if error is None else rested + error * 1e-12
+        events.append((start + 10e-9 + low, 10e-9, delay))
+        start += 50e-9 + low
+    return trigger_record(events, start)
+
+
+def test_known_recovery():
+    # rested 5.0 and 4.0 ns: a quarter of the mean step is 8.06 ps, so 12 ps fails where half a step would pass
+    records = {0: recovery_record(5.0e-9, [2, 5, 12, 3]), 31: recovery_record(4.0e-9, [1, 2, 3, 4])}
+    figures = waveform.recovery_figures(records, VDD)
+    assert figures["quarter_step_ps"] == pytest.approx(1000 / 31 / 4, rel=1e-3)
+    assert figures["low_min_ns_code0"] == pytest.approx(2.0, abs=0.02)
+    assert figures["low_min_ns_code31"] == pytest.approx(0.5, abs=0.02)
+    assert figures["low_min_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["error_ps_code0_low1p0"] == pytest.approx(12, abs=0.5)
+
+
+def test_recovery_takes_the_worse_code_in_either_order_and_either_sign():
+    for slow_code, fast_code in ((0, 31), (31, 0)):
+        delays = {0: 5.0e-9, 31: 4.0e-9}
+        records = {slow_code: recovery_record(delays[slow_code], [2, -12, 3, 3]),
+                   fast_code: recovery_record(delays[fast_code], [1, 1, 1, 1])}
+        assert waveform.recovery_figures(records, VDD)["low_min_ns"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_recovery_without_output_edge_fails_that_low_time():
+    records = {0: recovery_record(5.0e-9, [1, 1, 1, None]), 31: recovery_record(4.0e-9, [1, 1, 1, 1])}
+    assert waveform.recovery_figures(records, VDD)["low_min_ns_code0"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_recovery_needs_both_codes():
+    with pytest.raises(waveform.WaveformError):
+        waveform.recovery_figures({0: recovery_record(5.0e-9, [1, 1, 1, 1])}, VDD)
+
+
+def train_record(delays, start=20e-9, event_at=None):
+    """50 MHz triggers with the given delays, and an event line stepping at event_at."""
+    events = [(start + 20e-9 * k, 9.9e-9, delay) for k, delay in enumerate(delays)]
+    time, trig, out = trigger_record(events, start + 20e-9 * len(delays))
+    if event_at is None:
+        return time, trig, out
+    return time, trig, out, edge(time, event_at) * VDD
+
+
+def settle_records(after_8_24):
+    steady = {16: train_record([5.0e-9] * 10), 24: train_record([4.5e-9] * 10)}
+    wake = train_record([None] * 4 + [5.0e-9 + 0.03e-9] + [5.0e-9] * 20, event_at=95e-9)
+    write_15_16 = train_record([5.06e-9] * 4 + [5.0e-9] * 21, event_at=95e-9)
+    write_8_24 = train_record([5.3e-9] * 4 + [4.5e-9 + error * 1e-12 for error in after_8_24], event_at=95e-9)
+    return steady, wake, {(15, 16): write_15_16, (8, 24): write_8_24}
+
+
+def test_known_settle():
+    # step 8 to 24 is 50 ps, a quarter 12.5 ps: 13 ps at the sixth trigger after the write is still out
+    steady, wake, writes = settle_records([100, 50, 20, 10, 5, 13, 3, 2] + [0] * 13)
+    figures = waveform.settle_figures(steady, wake, writes, VDD)
+    assert figures["step_ps_8_24"] == pytest.approx(50, abs=0.5)
+    assert figures["settle_ns_8_24"] == pytest.approx(100 + 6 * 20 + 0.05 - 95, abs=0.1)
+    assert figures["settle_ns_15_16"] == pytest.approx(5.05, abs=0.1)
+    # the first enabled trigger is 30 ps off against a 15 ps tolerance
+    assert figures["wake_ns"] == pytest.approx(25.05, abs=0.1)
+    assert figures["settle_ns"] == figures["settle_ns_8_24"]
+
+
+def test_settle_counts_an_early_delay_as_a_late_one():
+    steady, wake, writes = settle_records([-100, -50, -20, -10, -5, -13, -3, -2] + [0] * 13)
+    assert waveform.settle_figures(steady, wake, writes, VDD)["settle_ns_8_24"] == pytest.approx(125.05, abs=0.1)
+
+
+def test_unsettled_record_fails():
+    steady, wake, writes = settle_records([0] * 20 + [40])
+    with pytest.raises(waveform.WaveformError):
+        waveform.settle_figures(steady, wake, writes, VDD)
+
+
+def test_settle_without_write_edge_fails():
+    steady, wake, writes = settle_records([0] * 21)
+    time, trig, out, trim4 = writes[(8, 24)]
+    writes[(8, 24)] = (time, trig, out, numpy.zeros_like(time))
+    with pytest.raises(waveform.WaveformError):
+        waveform.settle_figures(steady, wake, writes, VDD)

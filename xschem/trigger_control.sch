@@ -132,6 +132,7 @@ C {lab_pin.sym} 470 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 470 0 0 1 {name=l24 lab=VSS}
 T {minimum: drives the latch only} 390 45 0 0 0.2 0.2 {}
 T {PRE_B = NOR(ARM_B, LATCHED), precharge again once latched} 700 -600 0 0 0.3 0.3 {}
+T {ARM_B device at the output, as in the DIS stacks} 700 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -450 0 0 {name=Mprecharge_p
 L=0.15
 W=2
@@ -146,9 +147,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -480 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 720 -480 0 1 {name=l25 lab=pre_mid}
 C {lab_pin.sym} 680 -450 0 0 {name=l26 lab=ARM_B}
-C {lab_pin.sym} 720 -420 0 1 {name=l121 lab=pre_mid}
+C {lab_pin.sym} 720 -420 0 1 {name=l121 lab=PRE_B}
 C {lab_pin.sym} 720 -450 0 1 {name=l28 lab=VDD}
 T {W=2: PRE_B rises before DIS, two in series} 760 -465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=Mprecharge_latched_p
@@ -165,9 +166,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -330 0 1 {name=l122 lab=pre_mid}
+C {lab_pin.sym} 720 -330 0 1 {name=l122 lab=VDD}
 C {lab_pin.sym} 680 -300 0 0 {name=l123 lab=LATCHED}
-C {lab_pin.sym} 720 -270 0 1 {name=l27 lab=PRE_B}
+C {lab_pin.sym} 720 -270 0 1 {name=l27 lab=pre_mid}
 C {lab_pin.sym} 720 -300 0 1 {name=l124 lab=VDD}
 T {W=2: PRE_B rises before DIS, two in series} 760 -315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mprecharge_n
@@ -209,6 +210,7 @@ C {lab_pin.sym} 720 180 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 720 150 0 1 {name=l128 lab=VSS}
 T {W=1: precharge resumes soon after the trip} 640 195 0 0 0.2 0.2 {}
 T {DIS, the one stage from TRIP} 950 -600 0 0 0.3 0.3 {}
+T {ARM_B device at the output, so the stack above it rests at VDD and the start has no memory} 950 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 950 -450 0 0 {name=Mdis_arm_p
 L=0.15
 W=2
@@ -223,9 +225,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 970 -480 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 970 -480 0 1 {name=l33 lab=dis_p2}
 C {lab_pin.sym} 930 -450 0 0 {name=l34 lab=ARM_B}
-C {lab_pin.sym} 970 -420 0 1 {name=l35 lab=dis_p2}
+C {lab_pin.sym} 970 -420 0 1 {name=l35 lab=DIS}
 C {lab_pin.sym} 970 -450 0 1 {name=l36 lab=VDD}
 T {W=2: DIS rises through three in series} 1010 -465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 950 -300 0 0 {name=Mdis_latched_p
@@ -242,9 +244,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 970 -330 0 1 {name=l37 lab=dis_p2}
+C {lab_pin.sym} 970 -330 0 1 {name=l37 lab=dis_p1}
 C {lab_pin.sym} 930 -300 0 0 {name=l38 lab=LATCHED}
-C {lab_pin.sym} 970 -270 0 1 {name=l39 lab=dis_p1}
+C {lab_pin.sym} 970 -270 0 1 {name=l39 lab=dis_p2}
 C {lab_pin.sym} 970 -300 0 1 {name=l40 lab=VDD}
 T {W=2: DIS rises through three in series} 1010 -315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 950 -150 0 0 {name=Mdis_trip_p
@@ -261,9 +263,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 970 -180 0 1 {name=l41 lab=dis_p1}
+C {lab_pin.sym} 970 -180 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 930 -150 0 0 {name=l42 lab=TRIP}
-C {lab_pin.sym} 970 -120 0 1 {name=l43 lab=DIS}
+C {lab_pin.sym} 970 -120 0 1 {name=l43 lab=dis_p1}
 C {lab_pin.sym} 970 -150 0 1 {name=l44 lab=VDD}
 T {W=1.5: less fight with the slow TRIP edge} 1010 -165 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 950 0 0 0 {name=Mdis_trip_n
@@ -338,9 +340,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 -480 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 1720 -480 0 1 {name=l57 lab=early_p2}
 C {lab_pin.sym} 1680 -450 0 0 {name=l58 lab=ARM_B}
-C {lab_pin.sym} 1720 -420 0 1 {name=l59 lab=early_p2}
+C {lab_pin.sym} 1720 -420 0 1 {name=l59 lab=DIS_EARLY}
 C {lab_pin.sym} 1720 -450 0 1 {name=l60 lab=VDD}
 T {W=2: sets how late DIS_B falls} 1760 -465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=Mearly_latched_p
@@ -357,9 +359,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 -330 0 1 {name=l61 lab=early_p2}
+C {lab_pin.sym} 1720 -330 0 1 {name=l61 lab=early_p1}
 C {lab_pin.sym} 1680 -300 0 0 {name=l62 lab=LATCHED}
-C {lab_pin.sym} 1720 -270 0 1 {name=l63 lab=early_p1}
+C {lab_pin.sym} 1720 -270 0 1 {name=l63 lab=early_p2}
 C {lab_pin.sym} 1720 -300 0 1 {name=l64 lab=VDD}
 T {W=2: sets how late DIS_B falls} 1760 -315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -150 0 0 {name=Mearly_trip_p
@@ -376,9 +378,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 -180 0 1 {name=l65 lab=early_p1}
+C {lab_pin.sym} 1720 -180 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1680 -150 0 0 {name=l66 lab=TRIP}
-C {lab_pin.sym} 1720 -120 0 1 {name=l67 lab=DIS_EARLY}
+C {lab_pin.sym} 1720 -120 0 1 {name=l67 lab=early_p1}
 C {lab_pin.sym} 1720 -150 0 1 {name=l68 lab=VDD}
 T {W=1: light TRIP load, little fight} 1760 -165 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=Mearly_trip_n

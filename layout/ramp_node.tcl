@@ -1,0 +1,123 @@
+# ramp_node: ramp capacitor, precharge switch and the IOUT steering pair
+set cell ramp_node
+set width 9.6
+set height 14.0
+
+drc off
+snap internal
+cellname rename (UNNAMED) $cell
+load $cell
+
+proc rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# generated device, placed by its origin; gate contacts on li only, so that
+# drain and source metal can run past them
+proc device {name type x y args} {
+    global cell
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args guard 0 viagate 0
+    select cell $name
+    set def [lindex [lindex [lindex [what -list] 2] 0] 1]
+    delete
+    cellname rename $def ${cell}_$name
+    box values 0 0 0 0
+    getcell ${cell}_$name child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+# met2 pad with its port label, numbered in the order of the .subckt line
+set ports 0
+proc port_label {name layer x y} {
+    global ports
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make [incr ports]
+}
+
+proc pad {name x y {landing 1}} {
+    if {$landing} {
+        rect m1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    port_label $name metal2 $x $y
+}
+
+# rails with taps under them
+proc rails {} {
+    global width height
+    set right [expr {$width - 0.7}]
+    rect m1 0 0 $width 0.48
+    rect psd 0.7 0.18 $right 0.52
+    rect li 0.74 0.265 [expr {$right - 0.04}] 0.435
+    rect psc 0.82 0.265 [expr {$right - 0.12}] 0.435
+    rect mcon 0.82 0.265 [expr {$right - 0.12}] 0.435
+    rect m1 0 13.52 $width $height
+    rect nsd 0.88 13.48 [expr {$right - 0.18}] 13.82
+    rect li 0.92 13.565 [expr {$right - 0.22}] 13.735
+    rect nsc 1.0 13.565 [expr {$right - 0.3}] 13.735
+    rect mcon 1.0 13.565 [expr {$right - 0.3}] 13.735
+}
+
+# devices: capacitor and steering pair in the substrate, precharge switch in the well
+device cap nfet_01v8 3.09 3.655 w 5 l 3.8 nf 1 topc 1 botc 0
+device steer nfet_01v8_lvt 6.7 4.3 w 6 l 0.15 nf 2
+device precharge pfet_01v8 5.98 9.98 w 2 l 0.15 nf 1 topc 1 botc 0
+
+rails
+rect nwell 0.7 8.3 [expr {$width - 0.7}] $height
+
+# capacitor source and drain to VSS
+rect m1 0.93 0 1.16 1.0
+rect m1 5.02 0 5.25 1.0
+
+# RAMP: capacitor gate, DIS drain, precharge drain, then met2 to its pad
+rect li 4.6 6.3 6.305 6.6
+rect m1 6.105 7.3 6.335 8.8
+rect m1 6.09 4.11 6.35 4.49
+rect via1 6.09 4.17 6.35 4.43
+rect m2 6.06 4.12 9.1 4.48
+pad RAMP 8.8 4.3 0
+
+# VSS shields on either side of the RAMP line
+rect m1 7.65 0 7.95 5.5
+rect m2 6.06 3.15 9.1 3.45
+rect m2 6.06 5.15 9.1 5.45
+rect via1 7.67 3.17 7.93 3.43
+rect via1 7.67 5.17 7.93 5.43
+
+# IOUT: shared source of the steering pair, pad near the top
+rect m1 6.585 7.3 6.815 12.6
+pad IOUT 6.5 12.6
+
+# VDD: dump drain and precharge source
+rect m1 7.065 7.3 7.295 $height
+rect m1 5.625 10.8 5.855 $height
+
+# gates, each on li to a pad on the right
+rect li 5.815 11.035 9.1 11.205
+rect li 8.5 10.8 9.1 11.4
+rect mcon 8.715 11.015 8.885 11.185
+pad PRE_B 8.8 11.1
+rect li 6.295 0.94 9.1 1.11
+rect li 8.5 0.94 9.1 1.6
+rect mcon 8.715 1.215 8.885 1.385
+pad DIS 8.8 1.3
+rect li 6.775 7.49 9.1 7.66
+rect li 8.5 7.49 9.1 8.2
+rect mcon 8.715 7.815 8.885 7.985
+pad DIS_B 8.8 7.9
+
+# power
+port_label VDD metal1 0.2 13.9
+port_label VSS metal1 0.2 0.1
+
+select top cell
+box values 0 0 ${width}um ${height}um
+writeall force
+gds write $cell
+quit -noprompt

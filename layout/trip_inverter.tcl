@@ -1,0 +1,94 @@
+# trip_inverter: one inverter, RAMP in on the left, TRIP out on the right
+set cell trip_inverter
+set width 3.6
+set height 14.0
+
+drc off
+snap internal
+cellname rename (UNNAMED) $cell
+load $cell
+
+proc rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# generated device, placed by its origin; gate contacts on li only, so that
+# drain and source metal can run past them
+proc device {name type x y args} {
+    global cell
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args guard 0 viagate 0
+    select cell $name
+    set def [lindex [lindex [lindex [what -list] 2] 0] 1]
+    delete
+    cellname rename $def ${cell}_$name
+    box values 0 0 0 0
+    getcell ${cell}_$name child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+# met2 pad with its port label, numbered in the order of the .subckt line
+set ports 0
+proc port_label {name layer x y} {
+    global ports
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make [incr ports]
+}
+
+proc pad {name x y} {
+    rect m1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    port_label $name metal2 $x $y
+}
+
+# rails with taps under them
+proc rails {} {
+    global width height
+    set right [expr {$width - 0.7}]
+    rect m1 0 0 $width 0.48
+    rect psd 0.7 0.18 $right 0.52
+    rect li 0.74 0.265 [expr {$right - 0.04}] 0.435
+    rect psc 0.82 0.265 [expr {$right - 0.12}] 0.435
+    rect mcon 0.82 0.265 [expr {$right - 0.12}] 0.435
+    rect m1 0 13.52 $width $height
+    rect nsd 0.88 13.48 [expr {$right - 0.18}] 13.82
+    rect li 0.92 13.565 [expr {$right - 0.22}] 13.735
+    rect nsc 1.0 13.565 [expr {$right - 0.3}] 13.735
+    rect mcon 1.0 13.565 [expr {$right - 0.3}] 13.735
+}
+
+# devices: n diffusion 1.0 to 3.3, p diffusion 4.6 to 7.6
+device mn nfet_01v8 1.8 2.305 w 2.3 l 0.35 nf 1 topc 1 botc 0
+device mp pfet_01v8_lvt 1.8 5.92 w 3 l 0.35 nf 1 topc 0 botc 1
+
+rails
+rect nwell 0.7 4.0 2.9 $height
+
+# sources to the rails
+rect m1 1.365 0 1.595 1.0
+rect m1 1.365 7.6 1.595 $height
+
+# gate and RAMP
+rect li 1.625 3.49 1.975 4.365
+rect li 0.45 3.72 1.975 4.08
+rect mcon 0.565 3.815 0.735 3.985
+pad RAMP 0.65 3.9
+
+# drains and TRIP
+rect m1 2.005 3.3 2.235 4.6
+rect m1 2.005 3.75 3.0 4.05
+pad TRIP 2.95 3.9
+
+# power
+port_label VDD metal1 0.2 13.9
+port_label VSS metal1 0.2 0.1
+
+select top cell
+box values 0 0 ${width}um ${height}um
+writeall force
+gds write $cell
+quit -noprompt
