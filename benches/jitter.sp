@@ -62,8 +62,11 @@ alterparam vhold = $vtrip_run
 alterparam lhold = 1k
 reset
 save all
-noise v(nramp) VNHOLD dec 20 $flow_run 10g
+noise v(nramp) VNHOLD dec 20 $flow_run 10g 1
 setplot noise2
+* every contribution, for the bias resistor's share
+set filetype=ascii
+write noise2.raw
 let sigma_v = onoise_total
 let rms_ps = 1e12*sigma_v/abs($slope_run)
 let noise_uv = sigma_v*1e6
