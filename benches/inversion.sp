@@ -9,7 +9,12 @@ VSWEEP sweep 0 0
 XVTRIP sweep vtrip_out vdd 0 trip_inverter
 XVLOAD vdd vdd vtrip_out vload_pre_b vload_dis vload_dis_b vload_latched vdd 0 trigger_control
 
-.save v(trig) v(vdd) v(xdut.ramp) v(xdut.dis) v(vtrip_out) @m.xdut.xramp.xm1.msky130_fd_pr__nfet_01v8[vth]
+* bench copy of the ramp MOSCAP at its drawn size, biased at the lowest ramp of
+* each run, because a flat extraction renumbers the macro's own devices
+VCAP capgate 0 0
+XCAP 0 capgate 0 0 sky130_fd_pr__nfet_01v8 L=3.8 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+
+.save v(trig) v(vdd) v(xdut.ramp) v(xdut.dis) v(vtrip_out) @m.xcap.msky130_fd_pr__nfet_01v8[vth]
 .control
 set num_threads=1
 
@@ -29,18 +34,23 @@ foreach step 0 31
   meas tran t_start when v(trig)=$&half rise=1
   meas tran t_stop when v(trig)=$&half fall=1
   meas tran ramp_min min v(xdut.ramp) from=t_start to=t_stop
-  meas tran t_min min_at v(xdut.ramp) from=t_start to=t_stop
-  meas tran cap_vth find @m.xdut.xramp.xm1.msky130_fd_pr__nfet_01v8[vth] at=t_min
   meas tran t_cross when v(xdut.ramp)=$vtrip_run fall=1
   meas tran t_dis when v(xdut.dis)=$&half fall=1
-  let margin = 1e3*(ramp_min - cap_vth)
   let halt = 1e3*($vtrip_run - ramp_min)
   let cross_to_dis_ps = 1e12*(t_dis - t_cross)
   echo "ramp_min_v_code$step = $&ramp_min"
-  echo "cap_vth_v_code$step = $&cap_vth"
-  echo "margin_mv_code$step = $&margin"
   echo "halt_mv_code$step = $&halt"
   echo "cross_to_dis_ps_code$step = $&cross_to_dis_ps"
+  set ramp_min_run = $&ramp_min
+  destroy all
+
+  * threshold of the capacitor copy at that level
+  alter VCAP dc = $ramp_min_run
+  op
+  let cap_vth = @m.xcap.msky130_fd_pr__nfet_01v8[vth]
+  let margin = 1e3*($ramp_min_run - cap_vth)
+  echo "cap_vth_v_code$step = $&cap_vth"
+  echo "margin_mv_code$step = $&margin"
   destroy all
 end
 .endc
