@@ -19,7 +19,7 @@ RTRIM0 trim0 0 10k
 .control
 set num_threads=1
 op
-let iout_ua = i(vout)*1e6
+let iout_ua = -i(vout)*1e6
 echo "iout_ua = $&iout_ua"
 .endc
 .end
