@@ -11,7 +11,7 @@ all: delay
 setup:
 	scripts/setup.sh
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/delay_generator.spice
 
 xschem/mirror_trim.sch: xschem/gen_mirror_trim.py
 	$(PYTHON) xschem/gen_mirror_trim.py
@@ -19,8 +19,14 @@ xschem/mirror_trim.sch: xschem/gen_mirror_trim.py
 build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $< build/netlist
 
+# the top with its leaves, as LVS of the drawn macro reads it
+build/netlist/delay_generator.spice: $(NETLISTS) spice/delay_generator.spice
+	cat $^ > $@
+
 # each leaf, then the top that places them
-layout: $(CELLS:%=build/layout/%.gds)
+layout: $(CELLS:%=build/layout/%.gds) build/layout/delay_generator.gds
+
+build/layout/delay_generator.gds: $(CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl scripts/magic.sh
 	scripts/magic.sh $<
