@@ -1,6 +1,8 @@
 # dingle-ramp delay generator
 PYTHON ?= python3
 CONFIG = signoff/delay_generator.toml
+# every configuration, the macro's rows first; limits files are only included
+CONFIGS = $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 CELLS = mirror_trim ramp_node trip_inverter trigger_control pulse_shaper
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
@@ -32,18 +34,18 @@ build/layout/%.gds: layout/%.tcl scripts/magic.sh
 	scripts/magic.sh $<
 
 # typical delay at mid code
-delay: netlists
+delay: netlists layout
 	signoff sim $(CONFIG) delay --corner tt
 
 # one bench at typical while designing, e.g. make sim-code_sweep
-sim-%: netlists
+sim-%: netlists layout
 	signoff sim $(CONFIG) $* --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG); status=$$?; \
+signoff: netlists layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff

@@ -368,10 +368,10 @@ rect m1 [expr {$resistor_x + 0.05}] 39.0 [expr {$resistor_x + 0.30}] [by 0.49]
 rect m1 [expr {$resistor_x + 0.015}] 0.92 [expr {$resistor_x + 0.335}] 1.24
 rect via1 [expr {$resistor_x + 0.045}] 0.95 [expr {$resistor_x + 0.305}] 1.21
 
-# decoupling MOSCAPs, gate over VSS diffusion: 4 on VB, then 2 on IREF
+# decoupling MOSCAPs on VB, gate over VSS diffusion
 set cap_right [expr {$cap_x + 7.58}]
 set bottom 1.36
-foreach {net count w} {VB 4 6 IREF 2 5} {
+foreach {net count w} {VB 4 6} {
     set first $bottom
     for {set index 0} {$index < $count} {incr index} {
         set top [expr {$bottom + $w}]
@@ -400,7 +400,6 @@ set cap_top [expr {$last + 0.41}]
 rect m1 [expr {$cap_x + 0.5}] 0.93 [expr {$cap_x + 7.08}] 1.23
 rect via1 [expr {$cap_x + 0.9}] 0.95 [expr {$cap_x + 1.16}] 1.21
 rect m2 [trunk_x VB] 0.93 [expr {$cap_x + 1.22}] 1.23
-rect m1 [expr {$cap_x + 3.6}] [expr {$cap_top - 0.33}] [expr {$cap_x + 3.97}] [by 0.49]
 foreach left [list [expr {$cap_x - 0.58}] [expr {$cap_right + 0.27}]] {
     tap_column $left 0.55 [expr {$cap_top + 0.1}]
     rect mcon [expr {$left + 0.07}] 0.63 [expr {$left + 0.24}] 0.80

@@ -14,8 +14,8 @@ fi
 
 python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# ngspice, xschem, signoff and the kit come with the machine image
-for tool in ngspice xschem signoff; do
+# ngspice, xschem, Magic, netgen, KLayout, signoff and the kit come with the machine image
+for tool in ngspice xschem magic netgen klayout signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/nonexistent}/sky130A" ] || { echo "setup: no sky130A under PDK_ROOT" >&2; exit 1; }

@@ -28,7 +28,9 @@ CASCODE_W, CASCODE_L = 0.42, 0.3
 # bias
 BIAS_RES_L = 35
 VB_CAP_W, VB_CAP_L, VB_CAP_COUNT = 6, 7, 4
-VC_CAP_W, VC_CAP_L, VC_CAP_COUNT = 5, 7, 2
+
+# VC carries no decap of its own. EN or a write charges the cascode lines from VC, and
+# VC recovers with C(VC) (R + 1/gm), so a decap there only stretches the wake-up.
 
 # gating logic
 LOGIC_N_W, LOGIC_P_W, LOGIC_L = 0.42, 0.42, 0.15
@@ -135,10 +137,6 @@ def draw_bias(sheet, top):
     for index in range(VB_CAP_COUNT):
         sheet.fet("nfet", f"Mdecap_vb{index}", 200 + index * UNIT_PITCH_X, top, VB_CAP_W, VB_CAP_L,
                   "VSS", "VB", "VSS", "VSS", "4 x 42um2: over 1 pF on VB")
-    for index in range(VC_CAP_COUNT):
-        x = 200 + (VB_CAP_COUNT + index) * UNIT_PITCH_X
-        sheet.fet("nfet", f"Mdecap_vc{index}", x, top, VC_CAP_W, VC_CAP_L,
-                  "VSS", VC, "VSS", "VSS", "2 x 35um2: decouples VC")
 
 
 def draw_gating(sheet, top):
