@@ -13,7 +13,7 @@ all: delay
 setup:
 	scripts/setup.sh
 
-netlists: $(NETLISTS) build/netlist/delay_generator.spice
+netlists: $(NETLISTS) build/netlist/delay_generator.spice build/netlist/delay_generator_wired.spice
 
 xschem/mirror_trim.sch: xschem/gen_mirror_trim.py
 	$(PYTHON) xschem/gen_mirror_trim.py
@@ -21,9 +21,14 @@ xschem/mirror_trim.sch: xschem/gen_mirror_trim.py
 build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $< build/netlist
 
-# the top with its leaves, as LVS of the drawn macro reads it
+# the top with its leaves, as LVS of the drawn macro reads it, and a copy with the
+# estimated wire loads for schematic runs
 build/netlist/delay_generator.spice: $(NETLISTS) spice/delay_generator.spice
 	cat $^ > $@
+
+build/netlist/delay_generator_wired.spice: $(NETLISTS) spice/delay_generator.spice spice/wire_estimates.spice
+	cat $(NETLISTS) > $@
+	sed '/^\.ends delay_generator/e cat spice/wire_estimates.spice' spice/delay_generator.spice >> $@
 
 # each leaf, then the top that places them
 layout: $(CELLS:%=build/layout/%.gds) build/layout/delay_generator.gds

@@ -61,8 +61,9 @@ plan was fixed as each row says, and no limit was eased. A later second reading 
        from IREF. The units keep 100 mV above saturation at slow where compliance allows. The
        datasheet states a wake-up and a settle time, each under 200 ns, and the trim procedure
        waits them out.
-     - Not built yet: a 50 MHz deck with EN stepped high and with TRIM stepped 15 to 16 and 8 to
-       24 at tt and slow. It stands in the pending list.
+     - ``wake_settle`` bench at every corner (EN stepped high from an EN-low operating point,
+       TRIM writes 15 to 16 and 8 to 24, 50 MHz trigger), project rows ``wake_up_time`` and
+       ``trim_settle_time``, each under 200 ns.
    * - S1
      - ``model_agreement`` compares trimmed delays. If the model and the transistors were each
        trimmed on their own, both would land near 5.0 ns whatever the model's error. With the
@@ -77,3 +78,86 @@ Checked in the same reading and found sound: the (48 + code) weighting (largest 
 times the mean step and 1.8 % of the delay), the 2 % and 3 % error budgets, the supply current near
 75 to 85 uA, steering-pair headroom at slow, precharge recovery in a 10 ns low phase, the reference
 leg's local loop, and about 550 transients for one whole sign-off run.
+
+A third reading looked at the built schematic's waveforms and at the plan for the layout, the
+model and the logic. Cases H1 to H3 come from transients of the first cut, P1 to P5 from hand
+estimates of the layout, model and logic plans.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - After the trip RAMP parks just under V_trip, so the trip inverter conducts through both
+       devices while TRIG stays high. With a trigger held for 1 us the supply was 79.6 uA against
+       39.2 uA at rest at tt, and 158.7 uA against 41.7 uA at fast (pulse_train, schematic).
+     - wastes up to 120 uA per column while TRIG is high
+     - PRE_B = NOR(ARM_B, LATCHED), so the precharge returns once the latch is set. The held
+       current is now within 1.3 uA of the rest current at every corner.
+     - Project row ``hold_current`` (bench ``pulse_train``, held current less rest current,
+       5 uA at most) at every corner. ``function_pulses`` still counts the held trigger.
+   * - H2
+     - The ramp was precharged only while TRIG was low, so a short low phase left RAMP short of
+       VDD and the next trigger came early.
+     - a trigger pattern allowed by the pins can break the trimmed rows
+     - The precharge of H1 starts at the trip, so RAMP is full before TRIG falls. The NOR stacks
+       in trigger_control were also reordered, because their floating series nodes made the next
+       delay depend on the last trigger (``doc/notes/trigger_control-stack_memory.rst``).
+     - ``recovery`` bench at every corner (low phases of 3, 2, 1 and 0.5 ns after full triggers
+       at codes 0 and 31), project row ``recovery_low_time``, 1 ns at most.
+   * - H3
+     - A trigger 20 ns after EN rises came 6 to 7 % early on the schematic.
+     - minor for the locked rows
+     - As R5. On the extracted macro the wake-up first came to 205 to 245 ns, so the decaps on VC
+       were removed (``doc/notes/mirror_trim-vc_decap_wake.rst``).
+     - ``wake_settle`` bench and project row ``wake_up_time``, as R5.
+   * - P1
+     - IOUT is part of the ramp's capacitance. A model built from RAMP's charge alone is about 7 %
+       short, and long IOUT wires in the array eat the supply and temperature margin.
+     - blocks ``model_agreement``, erodes the supply and temperature row
+     - IOUT is collected on one short line per row, away from VB. The model must add the charge
+       that IOUT gives up.
+     - The extracted IOUT wiring is reported in the README (26.9 fF in the macro with its coupling,
+       over the budget of about 20 fF). The model's part is not built yet: the model bench will
+       cover it.
+   * - P2
+     - The inversion bench read the capacitor's threshold from a device inside the macro, which a
+       flat extraction renumbers, so the row would have failed the moment the layout was listed.
+     - breaks a met locked row at the layout step
+     - The threshold comes from a bench copy of the MOSCAP at the drawn W and L, biased at the
+       lowest RAMP of each run. Probes reach only nets that the top cell labels.
+     - ``inversion`` bench on the extracted macro at every corner (48 mV of margin at slow).
+   * - P3
+     - With only the leaves drawn, the nets between them would lose their estimated loads and
+       gain nothing, and the top's LVS would fail on ideal capacitors.
+     - would sign off rows on a netlist that is not the drawn macro
+     - The whole macro is drawn and listed with its layout, so every macro bench simulates its
+       flat extraction. The wire estimates live in ``spice/wire_estimates.spice`` and enter only
+       the copy of the top that schematic runs simulate.
+     - ``signoff/delay_generator_macro.toml`` (the top's DRC and LVS) and the sign-off run, whose
+       netlists are the extracted ones.
+   * - P4
+     - A trip lag taken from a stiff ramp into a small load misses the soft, current-driven RAMP
+       and the real TRIP load, an error of 2 to 4 % of the delay at slow.
+     - erodes ``model_agreement`` at slow
+     - The model will take the lag from a current into the ramp capacitor, with trigger_control
+       as TRIP's load, at two or three slopes.
+     - Not built yet: it belongs to the model, which stands in the pending list.
+   * - P5
+     - The one-bit search lands up to one step above the boundary, and the sampling flip-flop
+       decides late by its setup and insertion delay, so with matched paths the logic trim lands
+       near 4.88 to 4.95 ns at slow.
+     - the logic trim can leave the 2 % window
+     - The reference edge is placed to centre the result, and the bench's sampler carries the
+       setup and insertion delays that the flow reports.
+     - Not built yet: it belongs to the trim search logic and its bench, which stand in the
+       pending list.
+
+Checked in that reading and found sound: the re-precharge of H1 (DIS falls one stage after TRIP
+and PRE_B two stages later, so precharge and discharge never overlap), the IREF n-well, the area
+and the supply current near 80 uA at tt.

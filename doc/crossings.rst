@@ -1,0 +1,38 @@
+Corner crossings
+================
+
+The five sign-off corners pair slow transistors with low supply and cold, and fast transistors
+with high supply and heat. Before the corners were taken as closed we ran each leaf's own
+testbench (``benches/cells``) once at the crossings that the operating range also allows, on the
+extracted leaves. The runs are kept as the configuration ``signoff/crossings.toml``, which CI runs
+with the others, so the table below is renewed by every sign-off run.
+
+Command: ``signoff run signoff/crossings.toml``
+
+==================  =======  ====  =====  ======  ================================
+Corner              Process  VDD   Temp   R and C Meaning
+==================  =======  ====  =====  ======  ================================
+tt                  tt       1.8   27     nominal reference
+slow_cold           ss       1.62  -40    high    slow and cold
+fast_hot_low_supply ff       1.62  85     low     fast and hot at low supply
+slow_low_rc         ss       1.62  -40    low     passives fast against transistors
+fast_high_rc        ff       1.98  85     high    passives slow against transistors
+==================  =======  ====  =====  ======  ================================
+
+Figures from that run on the extracted leaves. Every one is met.
+
+=========================================  ===========  =====  =========  ============  ===========  ============
+Row (leaf)                                 Limit        tt     slow_cold  fast_hot_low  slow_low_rc  fast_high_rc
+=========================================  ===========  =====  =========  ============  ===========  ============
+Trip point, % of VDD (trip_inverter)       45 to 60     52.2   52.1       55.5          52.1         52.4
+Ramp capacitance, fF (ramp_node)           150 to 210   172.9  167.9      172.6         167.9        176.7
+OUT rise 10 to 90 %, ps (pulse_shaper)     250 or less  99.0   143.6      102.5         143.6        83.3
+TRIP to DIS, ps (trigger_control)          350 or less  179.7  289.7      205.8         289.7        122.1
+Output current at code 16, uA (mirror)     38 to 42     39.12  39.05      39.19         39.13        39.10
+=========================================  ===========  =====  =========  ============  ===========  ============
+
+No leaf stopped working or missed its row at a crossing, so no circuit was changed for them. The
+only leaf with a kit resistor is mirror_trim, and its output current moves by 0.08 uA between
+slow_cold and slow_low_rc, because the bias resistor sets only the cascode's headroom. The trip
+point rises to 55.5 % of VDD at fast and hot with a low supply, where the lvt PMOS is strongest
+against the NMOS. The macro's own rows were not run at the crossings.

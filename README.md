@@ -10,7 +10,24 @@ a cascoded NMOS mirror sinks I(code) = (48 + code) x 0.625 uA from RAMP, so RAMP
 constant slope until the trip inverter switches near VDD/2. The trip sets a stop latch, which
 turns the discharge off at once (so the capacitor stays in inversion) and drives OUT high through
 the pulse shaper. OUT falls when TRIG falls. The delay is then about C (VDD - V_trip) / I plus a
-fixed gate delay of 0.7 to 1.2 ns, and the 5-bit trim code sets I.
+fixed gate delay of 0.7 to 1.2 ns, and the 5-bit trim code sets I. Once the latch is set the
+precharge switch turns on again, so RAMP is back at VDD long before TRIG falls and the trip
+inverter draws no current while a trigger is held.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V; VSS is the only substrate tie |
+| TRIG | input | rising edge starts the delay; high at least 8 ns, low at least 1 ns (see the recovery row), any longer high gives one pulse |
+| IREF | input | 10 uA sunk from the chip's reference; the pin sits near 1.1 to 1.2 V |
+| EN | input | high enables; low stops the output branches and holds OUT low, the reference stays biased from IREF; wait 200 ns after EN rises |
+| TRIM4..TRIM0 | input | static binary trim code, 16 at mid range; wait 200 ns after a write |
+| OUT | output | sampling pulse into the 200 fF column bus; rises 5.0 ns after TRIG, falls after TRIG falls |
+
+The pins are labelled on metal at the edge of the drawn macro: TRIG and OUT on met4 at the bottom
+edge, EN, TRIM4..TRIM0 and IREF on met4 at the top edge, VSS on met1 and VDD on met2 in the strip
+at the left edge.
 
 ```
         TRIG   EN              TRIM4..0
@@ -31,60 +48,123 @@ fixed gate delay of 0.7 to 1.2 ns, and the 5-bit trim code sets I.
 
 ## Results
 
-Every figure below comes from one whole sign-off run of this commit,
-`signoff run signoff/delay_generator.toml`, on the schematic netlists with estimated wire loads.
-Nothing is drawn or extracted yet and the Python model is not built, so there are no extracted or
-model figures. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff,
-1.98 V, 85 C, low R and C), sf and fs (1.8 V, 27 C).
+Every figure comes from one of two runs of this commit, on the same benches and at the five
+corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V, 85 C, low R
+and C), sf and fs (1.8 V, 27 C).
 
-| Row | Limit | tt | slow | fast | sf | fs | From |
+- extracted: the whole sign-off run, `signoff run signoff/delay_generator.toml`, on the flat
+  extraction of the drawn macro (capacitance only), with the drawn wiring between the leaves;
+- schematic: `signoff sim signoff/delay_generator.toml BENCH --schematic` for each bench, on the
+  schematic netlists with junction areas and the estimated wire loads of `spice/wire_estimates.spice`.
+
+| Row | Limit | Netlist | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Untrimmed delay at code 16 (ns) | 4.0 to 6.0, tt only | 4.93 | | | | | schematic, sign-off run |
-| Trimmed delay at 1.8 V, 27 C (ns) | 4.9 to 5.1 | 4.99 | 4.98 | 5.00 | 5.02 | 5.00 | schematic, sign-off run |
-| Code chosen by that trim | | 15 | 18 | 13 | 20 | 10 | schematic, sign-off run |
-| Delay with that code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.1 to 5.9 | 4.48 to 5.52 | 4.52 to 5.47 | 4.45 to 5.56 | 4.54 to 5.54 | 4.47 to 5.57 | schematic, sign-off run |
-| 50 mismatch samples, each trimmed at slow (ns) | 4.85 to 5.15 | | 4.97 to 5.04 | | | | schematic, sign-off run |
-| Codes chosen for those samples (none at 31) | | | 12 to 15 | | | | schematic, sign-off run |
-| Lowest ramp above the capacitor threshold, codes 0 and 31 (mV) | 0 or more | 303 | 75 | 512 | 256 | 342 | schematic, sign-off run |
-| Smallest code step (ps) | 0 or more | 44.0 | 39.1 | 48.1 | 46.9 | 40.5 | schematic, sign-off run |
-| Largest step over the mean step | 2 or less | 1.61 | 1.60 | 1.67 | 1.61 | 1.61 | schematic, sign-off run |
-| Largest step as a share of the delay (%) | 3 or less | 1.84 | 1.68 | 2.00 | 1.85 | 1.82 | schematic, sign-off run |
-| Supply current, 50 MHz trigger (uA) | 150 or less, tt only | 89.8 | | | | | schematic, sign-off run |
-| Delay spread over a 50 MHz train (ps) | 10 or less, tt only | 3.6 | | | | | schematic, sign-off run |
-| Triggers without exactly one output pulse | 0 | 0 | 0 | 0 | 0 | 0 | schematic, sign-off run |
-| Output swing into 200 fF (% of VDD) | 90 or more | 100.0 | 100.0 | 99.98 | 100.0 | 100.0 | schematic, sign-off run |
-| RMS jitter, estimate from .noise (ps) | 5 or less, stretch | 4.85 | 3.92 | **5.61** | **5.16** | 4.42 | schematic, sign-off run |
+| Untrimmed delay at code 16 (ns) | 4.0 to 6.0, tt only | schematic | 4.88 | | | | |
+| | | extracted | 5.27 | | | | |
+| Trimmed delay at 1.8 V, 27 C (ns) | 4.9 to 5.1 | schematic | 4.99 | 5.03 | 5.01 | 4.98 | 4.97 |
+| | | extracted | 4.97 | 5.02 | 5.01 | 4.98 | 5.01 |
+| Code chosen by that trim | | schematic | 12 | 14 | 10 | 17 | 8 |
+| | | extracted | 20 | 23 | 17 | 26 | 14 |
+| Delay with that code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.1 to 5.9 | schematic | 4.46 to 5.54 | 4.54 to 5.54 | 4.44 to 5.58 | 4.48 to 5.50 | 4.43 to 5.54 |
+| | | extracted | 4.53 to 5.45 | 4.64 to 5.44 | 4.50 to 5.53 | 4.56 to 5.44 | 4.56 to 5.53 |
+| 50 mismatch samples, each trimmed at slow (ns) | 4.85 to 5.15 | schematic | | 4.97 to 5.03 | | | |
+| | | extracted | | 4.97 to 5.03 | | | |
+| Codes chosen for those samples (none at 31) | | schematic | | 9 to 12 | | | |
+| | | extracted | | 20 to 24 | | | |
+| Lowest ramp above the capacitor threshold, codes 0 and 31 (mV) | 0 or more | schematic | 300 | 71 | 507 | 253 | 339 |
+| | | extracted | 287 | 48 | 483 | 238 | 328 |
+| Smallest code step (ps) | 0 or more | schematic | 43.6 | 39.1 | 49.4 | 47.3 | 40.4 |
+| | | extracted | 45.7 | 40.8 | 51.1 | 49.6 | 41.8 |
+| Largest step over the mean step | 2 or less | schematic | 1.60 | 1.60 | 1.62 | 1.61 | 1.61 |
+| | | extracted | 1.61 | 1.60 | 1.62 | 1.61 | 1.61 |
+| Largest step as a share of the delay (%) | 3 or less | schematic | 1.84 | 1.70 | 1.93 | 1.86 | 1.82 |
+| | | extracted | 1.80 | 1.60 | 1.89 | 1.82 | 1.77 |
+| Supply current, 50 MHz trigger (uA) | 150 or less, tt only | schematic | 79.9 | | | | |
+| | | extracted | 84.9 | | | | |
+| Delay spread over a 50 MHz train (ps) | 10 or less, tt only | schematic | 0.63 | | | | |
+| | | extracted | 2.57 | | | | |
+| Triggers without exactly one output pulse | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
+| | | extracted | 0 | 0 | 0 | 0 | 0 |
+| Output swing into 200 fF (% of VDD) | 90 or more | schematic | 100.0 | 100.0 | 99.98 | 100.0 | 100.0 |
+| | | extracted | 100.0 | 100.0 | 99.99 | 100.0 | 100.0 |
+| RMS jitter, estimate from .noise (ps) | 5 or less, stretch | schematic | 4.79 | 3.90 | **5.54** | **5.08** | 4.39 |
+| | | extracted | 4.62 | 3.82 | **5.42** | 4.91 | 4.24 |
 | Model against transistors (%) | 3 or less | | | | | | not built |
 | Trim search logic and its flow | | | | | | | not built |
-| Ramp swing relative to 1.8 V, 27 C (%), project row | 87 to 113 | **85.4 to 114.5** | **85.5 to 114.4** | **85.2 to 114.7** | **86.3 to 113.7** | **84.2 to 115.6** | schematic, sign-off run |
-| Halt depth below V_trip (mV), project row | 60 or less | **99** | **145** | **62** | **107** | **96** | schematic, sign-off run |
+| Held-phase current above the rest current (uA), project row | 5 or less | schematic | 0.00 | 0.00 | -1.24 | 0.00 | -0.01 |
+| | | extracted | 0.00 | 0.00 | -1.26 | 0.00 | -0.01 |
+| Shortest TRIG low time, codes 0 and 31 (ns), project row | 1 or less | schematic | 0.5 | 1.0 | 0.5 | 0.5 | 0.5 |
+| | | extracted | 1.0 | 1.0 | 0.5 | 1.0 | 1.0 |
+| Wake-up after EN rises, code 16 (ns), project row | 200 or less | schematic | 85 | 65 | 105 | 85 | 65 |
+| | | extracted | 165 | 165 | 145 | 165 | 165 |
+| Settle after a TRIM write, 15 to 16 and 8 to 24 (ns), project row | 200 or less | schematic | 85 | 85 | 85 | 85 | 85 |
+| | | extracted | 145 | 145 | 145 | 145 | 145 |
+| Bias resistor's share of the ramp noise (%), project row | 0.1 or more | schematic | 1.99 | 1.83 | 2.17 | 2.16 | 1.80 |
+| | | extracted | 1.96 | 1.83 | 2.17 | 2.14 | 1.77 |
+| Ramp swing relative to 1.8 V, 27 C (%), project row | 87 to 113 | schematic | **85.4 to 114.5** | **85.6 to 114.4** | **85.2 to 114.7** | **86.4 to 113.7** | **84.2 to 115.6** |
+| | | extracted | **85.4 to 114.5** | **85.6 to 114.4** | **85.3 to 114.6** | **86.4 to 113.7** | **84.2 to 115.6** |
+| Halt depth below V_trip (mV), project row | 60 or less | schematic | **103** | **150** | **67** | **110** | **98** |
+| | | extracted | **116** | **173** | **93** | **125** | **111** |
 
-Figures in bold miss their limit. The last two rows are the project's own, for the review's
-findings R1 and R2, and both stand in `signoff/pending`. Every locked binding row that the schematic
-can show is met at every corner. The stretch jitter row, which gates nothing, misses at fast and sf.
+Figures in bold miss their limit. Every locked binding row is met on the extracted macro at every
+corner, and so is every project row but the last two, which stand in `signoff/pending` for the
+review's findings R1 and R2. The stretch jitter row, which gates nothing, misses at fast. The
+recovery, wake-up and settle times are found on a grid: low phases of 3, 2, 1 and 0.5 ns, and
+triggers every 20 ns from 5 ns after the event, so a wake-up of 165 ns means that the ninth trigger after EN is the first
+that stays within a quarter step.
+
+Extraction lengthens the untrimmed delay by 8 % at tt (4.88 to 5.27 ns), because the drawn wiring
+adds capacitance on IOUT (26.9 fF with its coupling, against a budget of about 20 fF), on TRIP
+and on the control's nets, so every corner trims 6 to 9 codes higher than on the schematic.
 
 The jitter figure is an estimate from `.noise`, because ngspice has no periodic noise analysis
 and its devices are silent in transient. The ramp is held at the static trip point, its noise
 voltage is integrated from 1/(2 pi^2 T_ramp) to 10 GHz and divided by the ramp slope at the trip
 point. The noise of the trip inverter itself is not included.
 
-The project's own rows (outside the locked limits) and every part not yet built are listed, with
-their reasons, in `signoff/pending`, which CI prints.
+## Layout
+
+![The drawn macro](doc/figures/delay_generator_layout.png)
+
+The four row cells (ramp_node, trip_inverter, trigger_control, pulse_shaper, left to right) share
+14 um rails under the mirror. IOUT runs straight up from ramp_node to the mirror's lower-left
+corner, and the nets between the row cells are straight met3 and met4 wires. The figure is drawn
+by `scripts/layout_png.py` from `build/layout/delay_generator.gds`.
+
+| Cell | Size (um) | Area (um2) | Own row on its extraction, tt, slow and fast |
+|---|---|---|---|
+| mirror_trim | 42.14 x 45.70 | 1925.8 | output current at code 16, 39.05 to 39.19 uA |
+| ramp_node | 9.60 x 14.00 | 134.4 | ramp capacitance, 168 to 177 fF |
+| trip_inverter | 3.60 x 14.00 | 50.4 | trip point, 52.1 to 52.4 % of VDD |
+| trigger_control | 19.52 x 14.00 | 273.3 | TRIP to DIS, 122 to 290 ps |
+| pulse_shaper | 6.00 x 14.00 | 84.0 | OUT rise 10 to 90 %, 83 to 144 ps |
+| delay_generator | 51.14 x 63.20 | 3232 | untrimmed delay at code 16, 5.27 to 5.62 ns |
+
+The sizes come from the lvs check of each cell's own configuration (`signoff/CELL.toml`), and the
+rows from the same runs. Every drawn cell is DRC-clean in Magic's full rules and in the kit's
+KLayout deck, and matches its schematic in LVS. The mirror's 95 units and their ring of dummies
+are placed in common centroid by the group map typed in `layout/mirror_trim.tcl`, which
+`tests/test_mirror_map.py` checks. The line switches whose body is IREF sit in an n-well tied to
+IREF.
 
 ## Running it
 
 The project needs `signoff`, the sign-off tool installed on the machine image, together with
-ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`, because rows and parts stand in
-`signoff/pending`.
+ngspice, xschem, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a run whose
+last line is `SIGNOFF PASS` is signed off. Today the run of `signoff/delay_generator.toml` ends
+`SIGNOFF OPEN`, because rows and parts stand in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make setup all` | installs the Python packages, netlists the schematics and runs the typical delay bench |
-| `make setup test` | installs, runs the pytest tests, then `signoff run` on `signoff/delay_generator.toml`, whole, and prints `signoff/pending` |
+| `make setup all` | installs the Python packages, netlists the schematics, draws the layout and runs the typical delay bench |
+| `make setup test` | installs, runs the pytest tests, then `signoff run`, whole, on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws every cell and the macro in batch Magic into `build/layout` |
 
 `make sim-BENCH` runs one bench at typical while designing (for example `make sim-code_sweep`).
-A whole sign-off run took 7.6 minutes on 8 cores (38 CPU minutes).
+The configurations are `delay_generator.toml` (every row of the locked limits and the project's
+rows, on the extracted macro), `delay_generator_macro.toml` and one per leaf (the drawn cell's DRC,
+LVS and own rows), and `crossings.toml` (each leaf's own bench at the crossings of the operating
+range, see `doc/crossings.rst`).
 
 ## Trim procedure
 
@@ -92,24 +172,27 @@ The tester measures the delay at codes 8 and 24, fits t_d = a + b / (48 + code),
 code whose predicted delay is nearest 5.0 ns. The same program runs in the trim bench:
 
 ```
-python3 -m delaygen.trim 5.524 4.460
-code = 15
-predicted_ns = 4.9920
+python3 -m delaygen.trim 5.850 4.746
+code = 20
+predicted_ns = 4.9733
 ```
 
-It waits 200 ns after each TRIM write, which covers the 98 ns settle time of the mirror after a
-write from 15 to 16 at tt (mirror_trim block bench, schematic). Wake-up after EN and the other
-writes are not simulated yet. A measurement that is missing, not a number,
-or a delay that does not fall with the code stops the procedure with an error.
+The probes above are those of the extracted macro at tt in the sign-off run. The procedure
+waits 200 ns after each TRIM write, which covers the settle time of 145 ns after the writes 15 to
+16 and 8 to 24 on the extracted macro at every corner (wake_settle bench), and the tester must wait
+as long after EN rises (165 ns). A measurement that is missing, not a number, or a delay that does
+not fall with the code stops the procedure with an error.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | the five leaf schematics and symbols; `mirror_trim.sch` is generated by `gen_mirror_trim.py` |
-| `spice/delay_generator.spice` | the hand-written top level with estimated wire loads |
-| `benches/` | the sign-off benches (plain ngspice decks) and `blocks/`, each leaf's own bench |
-| `delaygen/` | the trim procedure, the trim bench and the waveform figures |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the Python code and the planted fault patch |
-| `doc/` | the design review and a note for each design failure met |
+| `spice/delay_generator.spice` | the hand-written top level, as LVS reads it |
+| `spice/wire_estimates.spice` | estimated wire loads of the top, inserted only into the copy that schematic runs simulate |
+| `layout/` | one Magic Tcl script per cell and one for the macro |
+| `benches/` | the sign-off benches (plain ngspice decks), `cells/` with each drawn cell's own bench, and `blocks/`, the leaves' design benches |
+| `delaygen/` | the trim procedure, the trim bench, the waveform and noise figures |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `tests/` | pytest tests of the Python code and the mirror map, and the planted fault patches |
+| `doc/` | the design review, the crossings, the layout figure and a note for each design failure met |
