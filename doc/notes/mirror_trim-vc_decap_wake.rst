@@ -12,6 +12,9 @@ step off for about 3.4 time constants.
 
 A decap on VC lowers the dip only in proportion to the time constant it adds,
 so we removed the two MOSCAPs on VC (2 x 35 um2). The dip is deeper, but it
-recovers sooner. On the extracted macro at slow the wake-up is now 165 ns and
-the settle after a write 145 ns (from 185 ns), and the jitter estimate at fast
-moved from 5.43 to 5.42 ps.
+recovers sooner. On the extracted macro the wake-up is now 145 to 165 ns and
+the settle after a write 145 ns at every corner (from 165 to 185 ns), and the
+jitter estimate at fast moved from 5.43 to 5.42 ps (sign-off runs before and
+after). The price is a larger kick on VC from each ramp, which shows in the
+50 MHz train at tt: its delay spread grew from 1.80 to 2.57 ps on the
+extracted macro, against the limit of 10 ps.

@@ -17,7 +17,7 @@ nanoseconds. The charge left on them decided how fast DIS rose.
 We moved the ARM_B PMOS to the output of each stack. The devices above it are
 on whenever the part rests, so the series nodes sit at VDD before every
 trigger. After the change the error is under 0.4 ps for low phases of 1 to
-3 ns at slow, the shortest low time is 1 ns at slow, tt and fast, and the
-50 MHz spread at tt is 0.36 ps (all on the schematic). A 0.5 ns low phase
-still gives a late trigger at slow (92 ps), because the stop latch has not
-cleared by then.
+3 ns at slow, the shortest low time is 1 ns at slow and 0.5 ns at tt and fast,
+and the 50 MHz spread at tt is 0.36 ps (recovery and pulse_train benches on
+the schematic with estimated wire loads). A 0.5 ns low phase still gives a
+late trigger at slow (92 ps), because the stop latch has not cleared by then.
