@@ -38,6 +38,8 @@ build/layout/delay_generator.gds: $(CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl scripts/magic.sh
 	scripts/magic.sh $<
 
+build/layout/ramp_node.gds build/layout/trip_inverter.gds build/layout/pulse_shaper.gds: layout/row_cell.tcl
+
 # typical delay at mid code
 delay: netlists layout
 	signoff sim $(CONFIG) delay --corner tt
