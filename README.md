@@ -110,8 +110,8 @@ Figures in bold miss their limit. Every locked binding row is met on the extract
 corner, and so is every project row but the last two, which stand in `signoff/pending` for the
 review's findings R1 and R2. The stretch jitter row, which gates nothing, misses at fast. The
 recovery, wake-up and settle times are found on a grid: low phases of 3, 2, 1 and 0.5 ns, and
-triggers every 20 ns from 5 ns after the event, so a wake-up of 165 ns means that the ninth trigger after EN is the first
-that stays within a quarter step.
+triggers every 20 ns from 5 ns after the event, so a wake-up of 165 ns means that the ninth trigger
+after EN is the first that stays within a quarter step.
 
 Extraction lengthens the untrimmed delay by 8 % at tt (4.88 to 5.27 ns), because the drawn wiring
 adds capacitance on IOUT (26.9 fF with its coupling, against a budget of about 20 fF), on TRIP
@@ -161,10 +161,12 @@ last line is `SIGNOFF PASS` is signed off. Today the run of `signoff/delay_gener
 | `make layout` | draws every cell and the macro in batch Magic into `build/layout` |
 
 `make sim-BENCH` runs one bench at typical while designing (for example `make sim-code_sweep`).
-The configurations are `delay_generator.toml` (every row of the locked limits and the project's
-rows, on the extracted macro), `delay_generator_macro.toml` and one per leaf (the drawn cell's DRC,
-LVS and own rows), and `crossings.toml` (each leaf's own bench at the crossings of the operating
-range, see `doc/crossings.rst`).
+`.ci/run` from a fresh clone took 12.2 minutes on 8 cores (77 CPU minutes), of which the
+specification check of `delay_generator.toml` took 11.7 minutes and each other configuration under
+20 seconds. The configurations are `delay_generator.toml` (every row of the locked limits and the
+project's rows, on the extracted macro), `delay_generator_macro.toml` and one per leaf (the drawn
+cell's DRC, LVS and own rows), and `crossings.toml` (each leaf's own bench at the crossings of the
+operating range, see `doc/crossings.rst`).
 
 ## Trim procedure
 
