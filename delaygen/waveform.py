@@ -126,7 +126,7 @@ def hold_figures(time, trig, out, supply_current, ramp, trip, vdd, settle=50e-9)
 
 
 def trigger_delays(time, trig, out, vdd):
-    """(low time before, delay) of every trigger; the first follows the operating point.
+    """(rise, low time before, delay) of every trigger; the first follows the operating point.
 
     A trigger whose output gives no rising edge before the next trigger has no delay.
     """
@@ -142,7 +142,7 @@ def trigger_delays(time, trig, out, vdd):
         low = rise - before[-1] if len(before) else math.inf
         stop = rises[index + 1] if index + 1 < len(rises) else time[-1]
         inside = edges[(edges > rise) & (edges <= stop)]
-        result.append((low, inside[0] - rise if len(inside) else None))
+        result.append((rise, low, inside[0] - rise if len(inside) else None))
     return result
 
 
@@ -172,7 +172,7 @@ def recovery_figures(records, vdd, rested_low=20e-9):
     """
     if sorted(records) != [0, 31]:
         raise WaveformError(f"recovery records for codes {sorted(records)}, expected [0, 31]")
-    triggers = {code: trigger_delays(*records[code], vdd) for code in records}
+    triggers = {code: [(low, delay) for _, low, delay in trigger_delays(*records[code], vdd)] for code in records}
     rested = {code: recovery_low_time(triggers[code], rested_low, math.inf)[1] for code in records}
     step = (rested[0] - rested[31]) / 31
     if step <= 0:
@@ -191,8 +191,7 @@ def recovery_figures(records, vdd, rested_low=20e-9):
 
 def settle_time(time, trig, out, vdd, event_at, reference, tolerance):
     """Time from event_at to the first trigger from which every later delay lies within tolerance of reference."""
-    triggers = [(rise, delay) for rise, (_, delay) in zip(crossings(time, trig, vdd / 2), trigger_delays(time, trig, out, vdd))
-                if rise > event_at]
+    triggers = [(rise, delay) for rise, _, delay in trigger_delays(time, trig, out, vdd) if rise > event_at]
     if len(triggers) < 2:
         raise WaveformError("fewer than two triggers follow the event")
     settled = None
@@ -207,7 +206,7 @@ def settle_time(time, trig, out, vdd, event_at, reference, tolerance):
 
 
 def steady_delay(time, trig, out, vdd):
-    delays = [delay for _, delay in trigger_delays(time, trig, out, vdd)]
+    delays = [delay for _, _, delay in trigger_delays(time, trig, out, vdd)]
     if None in delays:
         raise WaveformError("a trigger of a steady run gave no output edge")
     return float(numpy.mean(delays))
@@ -229,8 +228,7 @@ def settle_figures(steady, wake, writes, vdd):
         event = crossings(time, trim4, half, rising=trim4[-1] > trim4[0])
         if len(event) != 1:
             raise WaveformError(f"write {old} to {new}: {len(event)} TRIM4 edges, expected one")
-        before = [delay for rise, (_, delay) in zip(crossings(time, trig, half), trigger_delays(time, trig, out, vdd))
-                  if rise < event[0] and delay is not None]
+        before = [delay for rise, _, delay in trigger_delays(time, trig, out, vdd) if rise < event[0] and delay is not None]
         if not before:
             raise WaveformError(f"write {old} to {new}: no delay before the write")
         step = abs(before[-1] - reference[new]) / abs(new - old)
