@@ -1,12 +1,6 @@
 # pulse_shaper: predriver and output driver, LATCHED in on the left, OUT on the right
 set cell pulse_shaper
 set width 6.0
-set height 14.0
-
-drc off
-snap internal
-cellname rename (UNNAMED) $cell
-load $cell
 
 source [file join [file dirname [info script]] row_cell.tcl]
 
@@ -57,8 +51,4 @@ pad OUT 5.35 5.2
 port_label VDD metal1 0.2 13.9
 port_label VSS metal1 0.2 0.1
 
-select top cell
-box values 0 0 ${width}um ${height}um
-writeall force
-gds write $cell
-quit -noprompt
+finish

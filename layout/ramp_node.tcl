@@ -1,12 +1,6 @@
 # ramp_node: ramp capacitor, precharge switch and the IOUT steering pair
 set cell ramp_node
 set width 9.6
-set height 14.0
-
-drc off
-snap internal
-cellname rename (UNNAMED) $cell
-load $cell
 
 source [file join [file dirname [info script]] row_cell.tcl]
 
@@ -63,8 +57,4 @@ pad DIS_B 8.8 7.9
 port_label VDD metal1 0.2 13.9
 port_label VSS metal1 0.2 0.1
 
-select top cell
-box values 0 0 ${width}um ${height}um
-writeall force
-gds write $cell
-quit -noprompt
+finish

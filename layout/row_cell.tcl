@@ -1,4 +1,12 @@
-# Drawing procedures shared by the row cells; each cell script sets cell, width and height first
+# Set-up and drawing procedures shared by the row cells; each cell script sets cell and width first
+
+# every row cell has the same height, so the rails join when the cells abut
+set height 14.0
+
+drc off
+snap internal
+cellname rename (UNNAMED) $cell
+load $cell
 
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -53,4 +61,14 @@ proc rails {} {
     rect li 0.92 13.565 [expr {$right - 0.22}] 13.735
     rect nsc 1.0 13.565 [expr {$right - 0.3}] 13.735
     rect mcon 1.0 13.565 [expr {$right - 0.3}] 13.735
+}
+
+# bounding box from the origin, then the .mag files and the GDS
+proc finish {} {
+    global cell width height
+    select top cell
+    box values 0 0 ${width}um ${height}um
+    writeall force
+    gds write $cell
+    quit -noprompt
 }

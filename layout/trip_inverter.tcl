@@ -1,12 +1,6 @@
 # trip_inverter: one inverter, RAMP in on the left, TRIP out on the right
 set cell trip_inverter
 set width 3.6
-set height 14.0
-
-drc off
-snap internal
-cellname rename (UNNAMED) $cell
-load $cell
 
 source [file join [file dirname [info script]] row_cell.tcl]
 
@@ -36,8 +30,4 @@ pad TRIP 2.95 3.9
 port_label VDD metal1 0.2 13.9
 port_label VSS metal1 0.2 0.1
 
-select top cell
-box values 0 0 ${width}um ${height}um
-writeall force
-gds write $cell
-quit -noprompt
+finish
