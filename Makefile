@@ -6,7 +6,7 @@ CONFIGS = $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signo
 CELLS = mirror_trim ramp_node trip_inverter trigger_control pulse_shaper
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists layout delay test pytest signoff sim-%
+.PHONY: all setup netlists layout figures delay test pytest signoff sim-%
 
 all: delay
 
@@ -39,6 +39,12 @@ build/layout/%.gds: layout/%.tcl scripts/magic.sh
 	scripts/magic.sh $<
 
 build/layout/ramp_node.gds build/layout/trip_inverter.gds build/layout/pulse_shaper.gds: layout/row_cell.tcl
+
+# the committed picture of the macro
+figures: doc/figures/delay_generator_layout.png
+
+doc/figures/delay_generator_layout.png: build/layout/delay_generator.gds scripts/layout_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r scripts/layout_png.py
 
 # typical delay at mid code
 delay: netlists layout

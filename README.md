@@ -129,7 +129,7 @@ point. The noise of the trip inverter itself is not included.
 The four row cells (ramp_node, trip_inverter, trigger_control, pulse_shaper, left to right) share
 14 um rails under the mirror. IOUT runs straight up from ramp_node to the mirror's lower-left
 corner, and the nets between the row cells are straight met3 and met4 wires. The figure is drawn
-by `scripts/layout_png.py` from `build/layout/delay_generator.gds`.
+by `scripts/layout_png.py` from `build/layout/delay_generator.gds` (`make figures`).
 
 | Cell | Size (um) | Area (um2) | Own row on its extraction, tt, slow and fast |
 |---|---|---|---|
