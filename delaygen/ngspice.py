@@ -31,11 +31,11 @@ def read_figures(text, names):
     return figures
 
 
-def run(deck_path, log_path, timeout=1200):
+def run(deck_path, log_path, timeout=1200, cwd=None):
     """Run one deck in batch mode; fail on a non-zero exit or an ngspice error line."""
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
-                                timeout=timeout)
+                                timeout=timeout, cwd=cwd)
     with open(log_path) as log:
         text = log.read()
     if result.returncode != 0:

@@ -12,6 +12,14 @@ from delaygen import ngspice, trim
 
 TEMPLATE = "benches/delay.sp"
 ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
+TOP_INCLUDE = re.compile(r"^\.include \S*/spice/delay_generator\.spice\n", re.M)
+TOP_SUBCKT = re.compile(r"^\.subckt delay_generator\s", re.M | re.I)
+
+
+def netlist_has_top(netlist):
+    """True when signoff's netlist already holds the macro (the drawn macro's flat extraction)."""
+    with open(netlist) as handle:
+        return bool(TOP_SUBCKT.search(handle.read()))
 
 
 def condition_header(header, vdd, temp):
@@ -21,20 +29,25 @@ def condition_header(header, vdd, temp):
     return "\n".join(kept + [f".temp {temp}", f".param vdd={vdd}"])
 
 
-def delay_deck(template, header, netlist, root, code, vdd, temp):
+def delay_deck(template, header, netlist, root, code, vdd, temp, top_given=False):
     body = template.split("\n", 1)[1].replace("$ROOT", root)
     body, count = re.subn(r"^\.param code=\S+$", f".param code={code}", body, flags=re.M)
     if count != 1:
         raise ngspice.SimulationError(f"{TEMPLATE} must hold exactly one '.param code=' line")
+    # the macro from signoff replaces the plain top, whose leaves would have no top-level wiring
+    if top_given:
+        body, count = TOP_INCLUDE.subn("", body)
+        if count != 1:
+            raise ngspice.SimulationError(f"{TEMPLATE} must include spice/delay_generator.spice exactly once")
     return "\n".join([f"* trim bench, code {code} at {vdd} V and {temp} C",
                       condition_header(header, vdd, temp), f".include {netlist}", body])
 
 
-def measure(code, vdd, temp, *, template, header, netlist, root, folder):
+def measure(code, vdd, temp, *, template, header, netlist, root, folder, top_given):
     name = f"code{code:02d}_{vdd}V_{temp}C"
     deck_path = os.path.join(folder, name + ".sp")
     with open(deck_path, "w") as deck:
-        deck.write(delay_deck(template, header, netlist, root, code, vdd, temp))
+        deck.write(delay_deck(template, header, netlist, root, code, vdd, temp, top_given))
     text = ngspice.run(deck_path, os.path.join(folder, name + ".log"))
     temps = {float(value) for value in ANALYSIS_TEMP.findall(text)}
     if temps != {float(temp)}:
@@ -42,28 +55,40 @@ def measure(code, vdd, temp, *, template, header, netlist, root, folder):
     return ngspice.read_figures(text, ["delay_ns"])["delay_ns"]
 
 
+def bench_context(root, header, netlist, folder):
+    """What measure needs besides the code and the condition."""
+    with open(os.path.join(root, TEMPLATE)) as handle:
+        template = handle.read()
+    return dict(template=template, header=header, netlist=netlist, root=root, folder=folder,
+                top_given=netlist_has_top(netlist))
+
+
+def trim_and_measure(context, trim_vdd, trim_temp, vdd, temp):
+    """The production trim at one condition, then the delay at its code at another.
+
+    Returns the code, the fit's a and b, the probe delays by code and the delay.
+    """
+    probes = {}
+
+    def probe(code):
+        probes[code] = measure(code, trim_vdd, trim_temp, **context)
+        return probes[code]
+
+    code, a, b = trim.trim(probe)
+    return code, a, b, probes, measure(code, vdd, temp, **context)
+
+
 def main():
     env = os.environ
-    root = os.getcwd()
     vdd, temp = env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"]
     trim_vdd = env.get("SIGNOFF_TRIM_VDD") or vdd
     trim_temp = env.get("SIGNOFF_TRIM_TEMP") or temp
-    with open(os.path.join(root, TEMPLATE)) as handle:
-        template = handle.read()
     with open(env["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
-    context = dict(template=template, header=header, netlist=env["SIGNOFF_NETLIST"], root=root,
-                   folder=env["SIGNOFF_DIR"])
+    context = bench_context(os.getcwd(), header, env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"])
 
     try:
-        probes = {}
-
-        def probe(code):
-            probes[code] = measure(code, trim_vdd, trim_temp, **context)
-            return probes[code]
-
-        code, a, b = trim.trim(probe)
-        delay = measure(code, vdd, temp, **context)
+        code, a, b, probes, delay = trim_and_measure(context, trim_vdd, trim_temp, vdd, temp)
     except (ngspice.SimulationError, trim.TrimError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1

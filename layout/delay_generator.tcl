@@ -45,7 +45,14 @@ proc pin {name layer x1 y1 x2 y2 {use signal}} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     port make
-    if {$use ne "signal"} { port use $use }
+    if {$use ne "signal"} {
+        port use $use
+        port class inout
+    } elseif {$name eq "OUT"} {
+        port class output
+    } else {
+        port class input
+    }
 }
 
 proc net {name layer x y} {
@@ -186,4 +193,7 @@ box values 0um 0um [um $width] [um $height]
 select top cell
 save delay_generator
 gds write delay_generator
+
+# abstract for the integrator, every obstruction merged
+lef write delay_generator -hide
 quit -noprompt

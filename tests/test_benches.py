@@ -116,3 +116,20 @@ def test_trim_condition_replaces_the_header_condition():
     assert lines.count(".temp 27") == 1 and ".temp -40" not in lines
     assert lines.count(".param vdd=1.8") == 1 and ".param vdd=1.62" not in lines
     assert ".param trim_vdd=1.8" in lines and ".option seed=3" in lines
+
+
+def test_trim_bench_uses_the_macro_that_signoff_gives(trim_run, capsys):
+    # the stand-in top comes with signoff's netlist, as the drawn macro's extraction does
+    (trim_run / "cells.spice").write_text((trim_run / "spice/delay_generator.spice").read_text())
+    (trim_run / "spice/delay_generator.spice").write_text("* empty\n")
+    assert trim_bench.main() == 0
+    figures = ngspice.read_figures(capsys.readouterr().out, ["code"])
+    assert figures["code"] == 2
+    deck = (trim_run / "code02_1.8V_27C.sp").read_text()
+    assert "spice/delay_generator.spice" not in deck
+
+
+def test_trim_deck_needs_the_top_include_when_the_macro_is_given():
+    template = "* delay\n.param code=16\n.include $ROOT/benches/fixture.spice\n"
+    with pytest.raises(ngspice.SimulationError):
+        trim_bench.delay_deck(template, HEADER, "cells.spice", "/root", 4, "1.8", "27", top_given=True)
