@@ -14,8 +14,9 @@ fi
 
 python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# ngspice, xschem, Magic, netgen, KLayout, signoff and the kit come with the machine image
-for tool in ngspice xschem magic netgen klayout signoff; do
+# the EDA tools, signoff, the kit and the stock flow come with the machine image
+for tool in ngspice xschem magic netgen klayout signoff iverilog vvp yosys openroad; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/nonexistent}/sky130A" ] || { echo "setup: no sky130A under PDK_ROOT" >&2; exit 1; }
+[ -f "${FLOW_HOME:-/nonexistent}/platforms/sky130hd/config.mk" ] || { echo "setup: no sky130hd platform under FLOW_HOME" >&2; exit 1; }
