@@ -6,7 +6,7 @@ CONFIGS = $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signo
 CELLS = mirror_trim ramp_node trip_inverter trigger_control pulse_shaper
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists layout figures delay test pytest signoff sim-%
+.PHONY: all setup netlists layout figures datasheet tables model-mismatch delay test pytest signoff sim-%
 
 all: delay
 
@@ -30,8 +30,12 @@ build/netlist/delay_generator_wired.spice: $(NETLISTS) spice/delay_generator.spi
 	cat $(NETLISTS) > $@
 	sed '/^\.ends delay_generator/e cat spice/wire_estimates.spice' spice/delay_generator.spice >> $@
 
-# each leaf, then the top that places them
-layout: $(CELLS:%=build/layout/%.gds) build/layout/delay_generator.gds
+# each leaf, then the top that places them, with the macro's LEF and Verilog view beside its GDS
+layout: $(CELLS:%=build/layout/%.gds) build/layout/delay_generator.gds build/layout/delay_generator.v
+
+build/layout/delay_generator.v: views/delay_generator.v
+	mkdir -p build/layout
+	cp $< $@
 
 build/layout/delay_generator.gds: $(CELLS:%=build/layout/%.gds)
 
@@ -45,6 +49,24 @@ figures: doc/figures/delay_generator_layout.png
 
 doc/figures/delay_generator_layout.png: build/layout/delay_generator.gds scripts/layout_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r scripts/layout_png.py
+
+# from a whole sign-off run of $(CONFIG): the datasheet's plot, the logic bench's delay
+# tables and the Verilog view, each written by its committed generator
+SPEC = build/signoff/delay_generator/spec
+
+datasheet:
+	$(PYTHON) doc/figures/datasheet_plots.py $(SPEC) doc/figures/delay_vs_code.png
+
+tables:
+	$(PYTHON) -m delaygen.model_tables $(SPEC)/model
+
+# trimmed delay over 10,000 draws at slow, from 200 block mismatch samples and the model
+model-mismatch: netlists layout
+	signoff sim $(CONFIG) model --corner slow --out build/model_slow
+	signoff sim $(CONFIG) trim --corner slow --samples 2 --out build/trim_slow
+	$(PYTHON) -m delaygen.mismatch_model build/model_slow/spec/model/slow/command.log \
+	  build/trim_slow/spec/trim/slow_sample_1 --samples 200 --draws 10000 > build/model_mismatch.txt
+	cat build/model_mismatch.txt
 
 # typical delay at mid code
 delay: netlists layout

@@ -72,7 +72,9 @@ plan was fixed as each row says, and no limit was eased. A later second reading 
      - would hide a wrong model
      - Only the transistors are trimmed. The model is then evaluated at that same code and the two
        delays are compared.
-     - Not built yet: the model bench carries this rule, and the row stands in the pending list.
+     - ``model`` bench at every corner: it trims the drawn macro's extraction with the production
+       procedure at the corner's own supply and temperature, and evaluates the model at the code
+       that this chose. Row ``model_agreement``, 3 % at most (0.48 to 1.08 %).
 
 Checked in the same reading and found sound: the (48 + code) weighting (largest step about 1.6
 times the mean step and 1.8 % of the delay), the 2 % and 3 % error budgets, the supply current near
@@ -123,8 +125,8 @@ estimates of the layout, model and logic plans.
      - IOUT is collected on one short line per row, away from VB. The model must add the charge
        that IOUT gives up.
      - The extracted IOUT wiring is reported in the README (26.9 fF in the macro with its coupling,
-       over the budget of about 20 fF). The model's part is not built yet: the model bench will
-       cover it.
+       over the budget of about 20 fF). The model adds Q_iout, and the ``model`` bench prints its
+       error without it as well: 2.3 to 8.5 % short, against 0.48 to 1.08 % with it.
    * - P2
      - The inversion bench read the capacitor's threshold from a device inside the macro, which a
        flat extraction renumbers, so the row would have failed the moment the layout was listed.
@@ -140,14 +142,15 @@ estimates of the layout, model and logic plans.
        flat extraction. The wire estimates live in ``spice/wire_estimates.spice`` and enter only
        the copy of the top that schematic runs simulate.
      - ``signoff/delay_generator_macro.toml`` (the top's DRC and LVS) and the sign-off run, whose
-       netlists are the extracted ones.
+       netlists are the extracted ones. The trim bench first simulated the extracted leaves under
+       the plain top and so missed the top-level wiring (``doc/notes/trim_bench-plain_top.rst``).
    * - P4
      - A trip lag taken from a stiff ramp into a small load misses the soft, current-driven RAMP
        and the real TRIP load, an error of 2 to 4 % of the delay at slow.
      - erodes ``model_agreement`` at slow
-     - The model will take the lag from a current into the ramp capacitor, with trigger_control
-       as TRIP's load, at two or three slopes.
-     - Not built yet: it belongs to the model, which stands in the pending list.
+     - The model takes the lag from a current into the ramp capacitor, with trigger_control as
+       TRIP's load, at the currents of codes 0, 16 and 31, and fits it against 1/sqrt(slope).
+     - ``model`` bench at every corner, row ``model_agreement`` (1.08 % at slow).
    * - P5
      - The one-bit search lands up to one step above the boundary, and the sampling flip-flop
        decides late by its setup and insertion delay, so with matched paths the logic trim lands
@@ -155,8 +158,9 @@ estimates of the layout, model and logic plans.
      - the logic trim can leave the 2 % window
      - The reference edge is placed to centre the result, and the bench's sampler carries the
        setup and insertion delays that the flow reports.
-     - Not built yet: it belongs to the trim search logic and its bench, which stand in the
-       pending list.
+     - ``logic_bench`` (90 cases: every corner's model table, the slow and fast samplers of the
+       routed trim search, gain and shift offsets), row ``logic_bench``, 0 failures. With the
+       reference edge 4.945 ns after TRIG the search lands between 4.959 and 5.044 ns.
 
 Checked in that reading and found sound: the re-precharge of H1 (DIS falls one stage after TRIP
 and PRE_B two stages later, so precharge and discharge never overlap), the IREF n-well, the area

@@ -50,10 +50,13 @@ at the left edge.
 
 Every figure comes from one of two runs of this commit, on the same benches and at the five
 corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V, 85 C, low R
-and C), sf and fs (1.8 V, 27 C).
+and C), sf and fs (1.8 V, 27 C). The datasheet (`doc/datasheet.md`) has the same figures by topic.
 
 - extracted: the whole sign-off run, `signoff run signoff/delay_generator.toml`, on the flat
   extraction of the drawn macro (capacitance only), with the drawn wiring between the leaves;
+- model: the `model` bench of the same run, whose block benches simulate the extracted leaves
+  with the macro's top-level wiring, and for the mismatch lines `make model-mismatch`;
+- logic and flow: the `logic_bench`, `logic_reset` and `flow` benches of the same run;
 - schematic: `signoff sim signoff/delay_generator.toml BENCH --schematic` for each bench, on the
   schematic netlists with junction areas and the estimated wire loads of `spice/wire_estimates.spice`.
 
@@ -61,16 +64,18 @@ and C), sf and fs (1.8 V, 27 C).
 |---|---|---|---|---|---|---|---|
 | Untrimmed delay at code 16 (ns) | 4.0 to 6.0, tt only | schematic | 4.88 | | | | |
 | | | extracted | 5.27 | | | | |
-| Trimmed delay at 1.8 V, 27 C (ns) | 4.9 to 5.1 | schematic | 4.99 | 5.03 | 5.01 | 4.98 | 4.97 |
-| | | extracted | 4.97 | 5.02 | 5.01 | 4.98 | 5.01 |
-| Code chosen by that trim | | schematic | 12 | 14 | 10 | 17 | 8 |
-| | | extracted | 20 | 23 | 17 | 26 | 14 |
-| Delay with that code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.1 to 5.9 | schematic | 4.46 to 5.54 | 4.54 to 5.54 | 4.44 to 5.58 | 4.48 to 5.50 | 4.43 to 5.54 |
-| | | extracted | 4.53 to 5.45 | 4.64 to 5.44 | 4.50 to 5.53 | 4.56 to 5.44 | 4.56 to 5.53 |
-| 50 mismatch samples, each trimmed at slow (ns) | 4.85 to 5.15 | schematic | | 4.97 to 5.03 | | | |
+| Trimmed delay at 1.8 V, 27 C (ns) | 4.9 to 5.1 | schematic | 5.01 | 4.99 | 5.02 | 5.03 | 5.03 |
+| | | extracted | 5.01 | 5.00 | 4.98 | 5.02 | 4.98 |
+| Code chosen by that trim | | schematic | 14 | 17 | 12 | 19 | 9 |
+| | | extracted | 20 | 24 | 18 | 26 | 15 |
+| Delay with that code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.1 to 5.9 | schematic | 4.49 to 5.56 | 4.52 to 5.50 | 4.46 to 5.60 | 4.53 to 5.56 | 4.49 to 5.61 |
+| | | extracted | 4.56 to 5.49 | 4.63 to 5.42 | 4.48 to 5.50 | 4.60 to 5.48 | 4.53 to 5.49 |
+| 50 mismatch samples, each trimmed at slow (ns) | 4.85 to 5.15 | schematic | | 4.96 to 5.04 | | | |
 | | | extracted | | 4.97 to 5.03 | | | |
-| Codes chosen for those samples (none at 31) | | schematic | | 9 to 12 | | | |
-| | | extracted | | 20 to 24 | | | |
+| | | model, 10,000 draws | | 4.96 to 5.04 | | | |
+| Codes chosen for those samples (none at 31) | | schematic | | 11 to 14 | | | |
+| | | extracted | | 20 to 25 | | | |
+| | | model, 10,000 draws | | 19 to 23 | | | |
 | Lowest ramp above the capacitor threshold, codes 0 and 31 (mV) | 0 or more | schematic | 300 | 71 | 507 | 253 | 339 |
 | | | extracted | 287 | 48 | 483 | 238 | 328 |
 | Smallest code step (ps) | 0 or more | schematic | 43.6 | 39.1 | 49.4 | 47.3 | 40.4 |
@@ -89,8 +94,16 @@ and C), sf and fs (1.8 V, 27 C).
 | | | extracted | 100.0 | 100.0 | 99.99 | 100.0 | 100.0 |
 | RMS jitter, estimate from .noise (ps) | 5 or less, stretch | schematic | 4.79 | 3.90 | **5.54** | **5.08** | 4.39 |
 | | | extracted | 4.62 | 3.82 | **5.42** | 4.91 | 4.24 |
-| Model against transistors (%) | 3 or less | | | | | | not built |
-| Trim search logic and its flow | | | | | | | not built |
+| | | model | 4.18 | 3.42 | 4.51 | 4.09 | 4.21 |
+| Model delay at the transistors' trimmed code, own supply and temperature (ns) | | model | 4.98 | 4.96 | 4.98 | 5.00 | 4.94 |
+| | | extracted | 5.01 | 5.02 | 5.01 | 5.02 | 4.98 |
+| Model against transistors at that code (%) | 3 or less | model | 0.55 | 1.08 | 0.63 | 0.48 | 0.79 |
+| The same without Q_iout (%), for P1 | | model | -5.1 | -2.3 | -8.5 | -7.0 | -3.2 |
+| Trim search testbench failures, 90 cases | 0 | logic | 0 | | | | |
+| Unknown outputs after reset, 438 checks | 0 | logic | 0 | | | | |
+| Route violations of the trim search | 0 | flow | 0 | | | | |
+| Worst setup slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 13.35 | | | | |
+| Worst hold slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 0.277 | | | | |
 | Held-phase current above the rest current (uA), project row | 5 or less | schematic | 0.00 | 0.00 | -1.24 | 0.00 | -0.01 |
 | | | extracted | 0.00 | 0.00 | -1.26 | 0.00 | -0.01 |
 | Shortest TRIG low time, codes 0 and 31 (ns), project row | 1 or less | schematic | 0.5 | 1.0 | 0.5 | 0.5 | 0.5 |
@@ -107,7 +120,8 @@ and C), sf and fs (1.8 V, 27 C).
 | | | extracted | **116** | **173** | **93** | **125** | **111** |
 
 Figures in bold miss their limit. Every locked binding row is met on the extracted macro at every
-corner, and so is every project row but the last two, which stand in `signoff/pending` for the
+corner, the model agrees with it within 1.1 %, the logic rows are met, and so is every project row
+but the last two, which stand in `signoff/pending` for the
 review's findings R1 and R2. The stretch jitter row, which gates nothing, misses at fast. The
 recovery, wake-up and settle times are found on a grid: low phases of 3, 2, 1 and 0.5 ns, and
 triggers every 20 ns from 5 ns after the event, so a wake-up of 165 ns means that the ninth trigger
@@ -115,12 +129,57 @@ after EN is the first that stays within a quarter step.
 
 Extraction lengthens the untrimmed delay by 8 % at tt (4.88 to 5.27 ns), because the drawn wiring
 adds capacitance on IOUT (26.9 fF with its coupling, against a budget of about 20 fF), on TRIP
-and on the control's nets, so every corner trims 6 to 9 codes higher than on the schematic.
+and on the control's nets, so every corner trims 6 to 7 codes higher than on the schematic.
 
 The jitter figure is an estimate from `.noise`, because ngspice has no periodic noise analysis
 and its devices are silent in transient. The ramp is held at the static trip point, its noise
 voltage is integrated from 1/(2 pi^2 T_ramp) to 10 GHz and divided by the ramp slope at the trip
-point. The noise of the trip inverter itself is not included.
+point. The noise of the trip inverter itself is not included. The model's jitter line is also an
+estimate from `.noise`: the mirror's output current noise integrated over the ramp time, with the
+precharge's kT/C added.
+
+## Model
+
+`delaygen/model.py` computes t_d(code) = t_start + (Q_ramp + Q_iout) / I(code) + t_lag(slope) +
+t_latch + t_shaper. The `model` bench (`delaygen/model_bench.py`) takes every term from block decks
+in `benches/model/` at the corner's own supply and temperature, on the extracted leaves with the
+top-level wire loads that the macro's flat extraction adds to them:
+
+| Term | Block deck |
+|---|---|
+| I(code), IOUT's dump level and its level at the trip | `levels.sp`: mirror_trim and ramp_node, RAMP held at the mean ramp voltage and at V_trip, every code |
+| V_trip | `trip_point.sp`: trip_inverter with trigger_control on TRIP |
+| Q_ramp, Q_iout | `cap_ramp.sp`, `cap_node.sp`, `cap_iout.sp`: small-signal capacitance of RAMP alone, of the discharging node and of IOUT alone, integrated |
+| t_start | `start.sp`: trigger_control driven through the trigger's 1k, loaded by ramp_node and the mirror |
+| t_lag, t_latch, t_shaper | `lag.sp`: a current into the ramp capacitor at the currents of codes 0, 16 and 31, with the real trip inverter, control and shaper, fitted against 1/sqrt(slope) |
+| jitter | `noise.sp`: the mirror's output current noise |
+
+The bench then trims the drawn macro with the production procedure at the same condition,
+evaluates the model at that code, and prints `error_pct`. No term is fitted to the macro's own
+delay. `make model-mismatch` runs the mismatch model at slow.
+
+## Trim search logic
+
+`rtl/trim_search.sv` searches TRIM from the MSB down, one decision per trigger, clocked by the
+tester's reference edge 4.945 ns after TRIG. `rtl/tb/logic_bench.sv` runs it against a behavioural
+model of the macro built from the model's delay tables of every corner, with mismatch offsets and
+with the sampler delays that the flow reports at slow and fast, and checks the code found and the
+final delay. `rtl/tb/reset_test.sv` checks that no output is unknown after reset. `flow/run.sh` takes
+the design through the stock OpenROAD flow on sky130hd and reports the route violations and the
+derated slacks at slow and fast. The out port's hold check is cut in the constraints, because OUT's
+edge moves against the clock by design (`doc/notes/trim_search-sampler_hold_pad.rst`).
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each
+must make a check fail that passes without it.
+
+| Patch | Slip | Caught by | In the last run |
+|---|---|---|---|
+| `ramp_capacitor_width.patch` | ramp capacitor entered 0.5 um wide in the schematic | LVS of ramp_node | caught |
+| `ramp_via_missing.patch` | via2 from RAMP to the trip inverter's pad left out of the macro | LVS of the macro | caught |
+| `mirror_unit_wrong_bit.patch` | one base unit of the mirror map typed as a TRIM3 unit, which moves the model's I(code) | row `step_ratio`, 2.37 to 2.38 at every corner | caught |
+| `trim_search_lsb_skipped.patch` | the search stops after bit 1 | row `logic_bench`, 42 failures | caught |
 
 ## Layout
 
@@ -150,7 +209,8 @@ IREF.
 ## Running it
 
 The project needs `signoff`, the sign-off tool installed on the machine image, together with
-ngspice, xschem, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a run whose
+ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Today the run of `signoff/delay_generator.toml` ends
 `SIGNOFF OPEN`, because rows and parts stand in `signoff/pending`.
 
@@ -158,12 +218,16 @@ last line is `SIGNOFF PASS` is signed off. Today the run of `signoff/delay_gener
 |---|---|
 | `make setup all` | installs the Python packages, netlists the schematics, draws the layout and runs the typical delay bench |
 | `make setup test` | installs, runs the pytest tests, then `signoff run`, whole, on every configuration in `signoff/`, and prints `signoff/pending` |
-| `make layout` | draws every cell and the macro in batch Magic into `build/layout` |
+| `make layout` | draws every cell and the macro in batch Magic into `build/layout`, with the macro's LEF and its Verilog view beside its GDS |
+| `make datasheet` | redraws `doc/figures/delay_vs_code.png` from the last sign-off run's logs |
+| `make tables` | rewrites the logic bench's delay tables and the Verilog view from the last sign-off run's model bench |
+| `make model-mismatch` | the model's trimmed delay over 10,000 mismatch draws at slow, from 200 block mismatch samples |
 
 `make sim-BENCH` runs one bench at typical while designing (for example `make sim-code_sweep`).
-`.ci/run` from a fresh clone took 12.2 minutes on 8 cores (77 CPU minutes), of which the
-specification check of `delay_generator.toml` took 11.7 minutes and each other configuration under
-20 seconds. The configurations are `delay_generator.toml` (every row of the locked limits and the
+`.ci/run` from a fresh clone took 20.6 minutes on 8 cores (122 CPU minutes). Setup, the pytest
+tests, netlisting and the layout took about 10 seconds together, the check of `delay_generator.toml`
+19.8 minutes (17 minutes of rows, 2.9 minutes of planted faults), and each other configuration 5 to 8
+seconds. The configurations are `delay_generator.toml` (every row of the locked limits and the
 project's rows, on the extracted macro), `delay_generator_macro.toml` and one per leaf (the drawn
 cell's DRC, LVS and own rows), and `crossings.toml` (each leaf's own bench at the crossings of the
 operating range, see `doc/crossings.rst`).
@@ -174,9 +238,9 @@ The tester measures the delay at codes 8 and 24, fits t_d = a + b / (48 + code),
 code whose predicted delay is nearest 5.0 ns. The same program runs in the trim bench:
 
 ```
-python3 -m delaygen.trim 5.850 4.746
+python3 -m delaygen.trim 5.893 4.783
 code = 20
-predicted_ns = 4.9733
+predicted_ns = 5.0115
 ```
 
 The probes above are those of the extracted macro at tt in the sign-off run. The procedure
@@ -193,8 +257,11 @@ not fall with the code stops the procedure with an error.
 | `spice/delay_generator.spice` | the hand-written top level, as LVS reads it |
 | `spice/wire_estimates.spice` | estimated wire loads of the top, inserted only into the copy that schematic runs simulate |
 | `layout/` | one Magic Tcl script per cell and one for the macro |
-| `benches/` | the sign-off benches (plain ngspice decks), `cells/` with each drawn cell's own bench, and `blocks/`, the leaves' design benches |
-| `delaygen/` | the trim procedure, the trim bench, the waveform and noise figures |
+| `benches/` | the sign-off benches (plain ngspice decks), `cells/` with each drawn cell's own bench, `blocks/`, the leaves' design benches, and `model/`, the model's block benches |
+| `delaygen/` | the trim procedure, the trim bench, the delay model and its bench, the mismatch model, the waveform and noise figures, and the flow report reader |
+| `rtl/` | the trim search (`trim_search.sv`), and in `tb/` its testbench, reset test, behavioural macro model and the model's delay tables |
+| `flow/` | the stock OpenROAD flow's design configuration, constraints and run script for the trim search |
+| `views/` | the macro's behavioural Verilog view, generated from the model's typical table |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the Python code and the mirror map, and the planted fault patches |
-| `doc/` | the design review, the crossings, the layout figure and a note for each design failure met |
+| `doc/` | the datasheet, the design review, the crossings, the figures with their generators, and a note for each design failure met |
