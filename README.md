@@ -224,11 +224,13 @@ last line is `SIGNOFF PASS` is signed off. Today the run of `signoff/delay_gener
 | `make model-mismatch` | the model's trimmed delay over 10,000 mismatch draws at slow, from 200 block mismatch samples |
 
 `make sim-BENCH` runs one bench at typical while designing (for example `make sim-code_sweep`).
-`.ci/run` from a fresh clone took 20.6 minutes on 8 cores (122 CPU minutes). Setup, the pytest
-tests, netlisting and the layout took about 10 seconds together, the check of `delay_generator.toml`
-19.8 minutes (17 minutes of rows, 2.9 minutes of planted faults), and each other configuration 5 to 8
-seconds. The configurations are `delay_generator.toml` (every row of the locked limits and the
-project's rows, on the extracted macro), `delay_generator_macro.toml` and one per leaf (the drawn
+`.ci/run` from a fresh clone of this tree took 42.2 minutes on 8 cores (258 CPU minutes). The
+check of `delay_generator.toml` took 41.2 minutes of it (36.2 minutes of rows, 4.9 minutes of
+planted faults); set-up, the pytest tests, netlisting, the layout and the other seven
+configurations took about a minute together. An earlier run of these benches on another machine
+of this kind took 22.6 minutes (134 CPU minutes); the CPU time doubled with no change of bench, so
+the time depends much on the machine.
+The configurations are `delay_generator.toml` (every row of the locked limits and the project's rows, on the extracted macro), `delay_generator_macro.toml` and one per leaf (the drawn
 cell's DRC, LVS and own rows), and `crossings.toml` (each leaf's own bench at the crossings of the
 operating range, see `doc/crossings.rst`).
 
