@@ -79,8 +79,7 @@ def moved_delays(nominal, mean, draw):
 def trimmed(delays_s):
     """Code that the production trim picks from codes 8 and 24, and the delay there, in ns."""
     delays_ns = [delay * 1e9 for delay in delays_s]
-    a, b = trim.fit([(code, delays_ns[code]) for code in trim.PROBE_CODES])
-    code = trim.choose_code(a, b)
+    code, _, _ = trim.trim(lambda probe: delays_ns[probe])
     return code, delays_ns[code]
 
 

@@ -14,8 +14,7 @@ module trim_search #(
     output logic       done
 );
 
-    // triggers that one whole search takes
-    localparam int SEARCH_CYCLES = 5 * (SETTLE_CYCLES + 2);
+    // one bit takes SETTLE_CYCLES + 2 triggers, so a whole search takes 5 * (SETTLE_CYCLES + 2)
     localparam int COUNT_WIDTH = $clog2(SETTLE_CYCLES + 2);
 
     typedef enum logic [1:0] {
