@@ -224,8 +224,8 @@ last line is `SIGNOFF PASS` is signed off. Today the run of `signoff/delay_gener
 | `make model-mismatch` | the model's trimmed delay over 10,000 mismatch draws at slow, from 200 block mismatch samples |
 
 `make sim-BENCH` runs one bench at typical while designing (for example `make sim-code_sweep`).
-`.ci/run` from a fresh clone of this tree took 42.2 minutes on 8 cores (258 CPU minutes). The
-check of `delay_generator.toml` took 41.2 minutes of it (36.2 minutes of rows, 4.9 minutes of
+`.ci/run` from a fresh clone of this tree took 41.9 minutes on 8 cores (267 CPU minutes). The
+check of `delay_generator.toml` took 40.9 minutes of it (36.7 minutes of rows, 4.2 minutes of
 planted faults); set-up, the pytest tests, netlisting, the layout and the other seven
 configurations took about a minute together. An earlier run of these benches on another machine
 of this kind took 22.6 minutes (134 CPU minutes); the CPU time doubled with no change of bench, so
