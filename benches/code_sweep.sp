@@ -10,6 +10,8 @@ let step = 0
 while step < 32
   alterparam code = $&step
   reset
+  * nothing after OUT's edge is measured, so stop once OUT passes 1.2 V, above half of every supply
+  stop when v(out) > 1.2
   tran 20p 15n
   let half = v(vdd)[0]/2
   * a failed measure keeps its old value, so clear it first

@@ -14,6 +14,7 @@ TEMPLATE = "benches/delay.sp"
 ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 TOP_INCLUDE = re.compile(r"^\.include \S*/spice/delay_generator\.spice\n", re.M)
 TOP_SUBCKT = re.compile(r"^\.subckt delay_generator\s", re.M | re.I)
+CONTROL = re.compile(r"^\.control\n(.*?)^\.endc\n", re.M | re.S)
 
 
 def netlist_has_top(netlist):
@@ -30,52 +31,90 @@ def condition_header(header, vdd, temp):
 
 
 def delay_deck(template, header, netlist, root, code, vdd, temp, top_given=False):
+    """The delay deck for a session, and the lines of its control block, which measure one delay."""
     body = template.split("\n", 1)[1].replace("$ROOT", root)
     body, count = re.subn(r"^\.param code=\S+$", f".param code={code}", body, flags=re.M)
     if count != 1:
         raise ngspice.SimulationError(f"{TEMPLATE} must hold exactly one '.param code=' line")
+    control = CONTROL.search(body)
+    if not control:
+        raise ngspice.SimulationError(f"{TEMPLATE} must hold one .control block")
+    recipe = [line for line in control.group(1).splitlines() if line.strip() and not line.startswith("*")]
+    body = body[:control.start()] + body[control.end():]
     # the macro from signoff replaces the plain top, whose leaves would have no top-level wiring
     if top_given:
         body, count = TOP_INCLUDE.subn("", body)
         if count != 1:
             raise ngspice.SimulationError(f"{TEMPLATE} must include spice/delay_generator.spice exactly once")
-    return "\n".join([f"* trim bench, code {code} at {vdd} V and {temp} C",
+    deck = "\n".join([f"* trim bench, from code {code} at {vdd} V and {temp} C",
                       condition_header(header, vdd, temp), f".include {netlist}", body])
+    return deck, recipe
 
 
-def measure(code, vdd, temp, *, template, header, netlist, root, folder, top_given):
-    name = f"code{code:02d}_{vdd}V_{temp}C"
-    deck_path = os.path.join(folder, name + ".sp")
-    with open(deck_path, "w") as deck:
-        deck.write(delay_deck(template, header, netlist, root, code, vdd, temp, top_given))
-    text = ngspice.run(deck_path, os.path.join(folder, name + ".log"))
-    temps = {float(value) for value in ANALYSIS_TEMP.findall(text)}
-    if temps != {float(temp)}:
-        raise ngspice.SimulationError(f"{name}: ngspice ran at {sorted(temps)} C, not {temp} C")
-    return ngspice.read_figures(text, ["delay_ns"])["delay_ns"]
+class DelaySession:
+    """Delays of the macro from one ngspice session, parsed once.
+
+    The first delay loads the deck at its code and condition; each later one sets
+    them with alterparam and reset, which keeps the run's mismatch sample.
+    """
+
+    def __init__(self, template, header, netlist, root, folder, top_given, name="trim_session"):
+        self.template, self.header, self.netlist, self.root = template, header, netlist, root
+        self.top_given, self.name, self.folder = top_given, name, folder
+        self.session, self.recipe = None, None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def close(self):
+        if self.session:
+            self.session.close()
+            self.session = None
+
+    def measure(self, code, vdd, temp):
+        if self.session is None:
+            deck, self.recipe = delay_deck(self.template, self.header, self.netlist, self.root, code, vdd, temp,
+                                           self.top_given)
+            deck_path = os.path.join(self.folder, self.name + ".sp")
+            with open(deck_path, "w") as handle:
+                handle.write(deck)
+            self.session = ngspice.Session(deck_path, os.path.join(self.folder, self.name + ".log"),
+                                           cwd=self.folder)
+            lines = []
+        else:
+            # reset restores the deck's .temp, so the temperature follows it
+            lines = [f"alterparam code={code}", f"alterparam vdd={vdd}", "reset", f"option temp={temp}"]
+        text = self.session.command(lines + self.recipe + ["destroy all"])
+        temps = {float(value) for value in ANALYSIS_TEMP.findall(text)}
+        if temps != {float(temp)}:
+            raise ngspice.SimulationError(f"code {code} at {vdd} V: ngspice ran at {sorted(temps)} C, not {temp} C")
+        return ngspice.read_figures(text, ["delay_ns"])["delay_ns"]
 
 
 def bench_context(root, header, netlist, folder):
-    """What measure needs besides the code and the condition."""
+    """What a DelaySession needs besides its name."""
     with open(os.path.join(root, TEMPLATE)) as handle:
         template = handle.read()
     return dict(template=template, header=header, netlist=netlist, root=root, folder=folder,
                 top_given=netlist_has_top(netlist))
 
 
-def trim_and_measure(context, trim_vdd, trim_temp, vdd, temp):
-    """The production trim at one condition, then the delay at its code at another.
+def trim_and_measure(context, trim_vdd, trim_temp, vdd, temp, name="trim_session"):
+    """The production trim at one condition, then the delay at its code at another, in one session.
 
     Returns the code, the fit's a and b, the probe delays by code and the delay.
     """
     probes = {}
+    with DelaySession(**context, name=name) as session:
+        def probe(code):
+            probes[code] = session.measure(code, trim_vdd, trim_temp)
+            return probes[code]
 
-    def probe(code):
-        probes[code] = measure(code, trim_vdd, trim_temp, **context)
-        return probes[code]
-
-    code, a, b = trim.trim(probe)
-    return code, a, b, probes, measure(code, vdd, temp, **context)
+        code, a, b = trim.trim(probe)
+        return code, a, b, probes, session.measure(code, vdd, temp)
 
 
 def main():
