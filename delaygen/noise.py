@@ -1,7 +1,5 @@
-"""Shares of the integrated noise on the held ramp, from the ASCII rawfile of ngspice's noise2 plot."""
+"""Jitter from the integrated noise on the held ramp, read from the ASCII rawfile of ngspice's noise2 plot."""
 import math
-import os
-import sys
 
 # integrated output noise of the resistors inside the noise copy's mirror
 RESISTOR_PREFIX = "onoise_total_r.xnmirror."
@@ -60,16 +58,17 @@ def resistor_share(integrated):
     return share
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        share = resistor_share(read_integrated(os.path.join(folder, "noise2.raw")))
-    except NoiseError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    print(f"resistor_share_pct = {share * 100:.4g}")
-    return 0
+def band_start(ramp_s):
+    """Lowest frequency of the band that a ramp of ramp_s integrates, 1/(2 pi^2 T_ramp)."""
+    if not math.isfinite(ramp_s) or ramp_s <= 0:
+        raise NoiseError(f"ramp time {ramp_s!r} s is not a positive time")
+    return 1 / (2 * math.pi ** 2 * ramp_s)
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+def rms_jitter(noise_v, slope_v_per_s):
+    """RMS delay jitter in seconds from the rms noise voltage and the falling ramp's slope."""
+    if not math.isfinite(noise_v) or noise_v <= 0:
+        raise NoiseError(f"noise {noise_v!r} V is not a positive voltage")
+    if not math.isfinite(slope_v_per_s) or slope_v_per_s <= 0:
+        raise NoiseError(f"slope {slope_v_per_s!r} V/s is not a falling ramp's")
+    return noise_v / slope_v_per_s

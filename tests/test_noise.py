@@ -47,3 +47,22 @@ def test_garbled_or_missing_rawfile_fails(tmp_path):
         noise.read_integrated(str(path))
     with pytest.raises(noise.NoiseError):
         noise.read_integrated(str(tmp_path / "absent.raw"))
+
+
+def test_known_jitter():
+    # today's code-16 figures at tt: 788.915 uV over 0.170743 V/ns
+    assert noise.rms_jitter(788.915e-6, 0.170743e9) == pytest.approx(4.62048e-12, rel=1e-5)
+    assert noise.band_start(5e-9) == pytest.approx(10.1321e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("noise_v, slope", [(788.915e-6, -0.170743e9), (788.915e-6, 0.0), (0.0, 0.170743e9),
+                                            (float("nan"), 0.170743e9), (788.915e-6, float("inf"))])
+def test_jitter_from_a_bad_figure_fails(noise_v, slope):
+    with pytest.raises(noise.NoiseError):
+        noise.rms_jitter(noise_v, slope)
+
+
+@pytest.mark.parametrize("ramp_s", [0.0, -4.5e-9, float("nan")])
+def test_band_from_a_bad_ramp_time_fails(ramp_s):
+    with pytest.raises(noise.NoiseError):
+        noise.band_start(ramp_s)

@@ -1,0 +1,146 @@
+"""Jitter bench: the rms delay jitter, estimated from .noise at the code that the production trim picks.
+
+signoff runs this once per corner. The trim runs at 1.8 V and 27 C on the same netlist; the
+estimate runs at the corner's own supply and temperature, at the trimmed code and at code 16.
+"""
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from delaygen import ngspice, noise, trim, trim_bench
+
+RAMP_TEMPLATE = "benches/jitter.sp"
+NOISE_TEMPLATE = "benches/jitter_noise.sp"
+TRIM_VDD, TRIM_TEMP = "1.8", "27"
+REFERENCE_CODE = 16
+BAND_TOP_HZ = 10e9
+CODE_PARAM = re.compile(r"^\.param code=(\d+)$", re.M)
+
+
+def split_deck(template, header, netlist, root, top_given, name):
+    """The deck for a session at the header's condition, and the lines of its control block."""
+    title, body = template.split("\n", 1)
+    body = body.replace("$ROOT", root)
+    control = trim_bench.CONTROL.search(body)
+    if not control:
+        raise ngspice.SimulationError(f"{name} must hold one .control block")
+    recipe = [line for line in control.group(1).splitlines() if line.strip() and not line.startswith("*")]
+    body = body[:control.start()] + body[control.end():]
+    if top_given:
+        body, count = trim_bench.TOP_INCLUDE.subn("", body)
+        if count != 1:
+            raise ngspice.SimulationError(f"{name} must include spice/delay_generator.spice exactly once")
+    return "\n".join([title, header, f".include {netlist}", body]), recipe
+
+
+class CodeSession:
+    """One ngspice session on a bench deck at the run's condition; the code changes by alterparam and reset."""
+
+    def __init__(self, deck, folder, name, temp):
+        self.folder, self.name, self.temp = folder, name, float(temp)
+        path = os.path.join(folder, name + ".sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        codes = CODE_PARAM.findall(deck)
+        if len(codes) != 1:
+            raise ngspice.SimulationError(f"{name} must hold exactly one '.param code=' line")
+        self.code = int(codes[0])
+        self.session = ngspice.Session(path, os.path.join(folder, name + ".log"), cwd=folder)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.session.close()
+
+    def run(self, lines, code=None, **params):
+        """Output of lines run at a code; params are set by alterparam too."""
+        setting = [f"alterparam {name}={value}" for name, value in params.items()]
+        if code is not None and code != self.code:
+            setting.append(f"alterparam code={code}")
+            self.code = code
+        if setting:
+            setting.append("reset")
+        text = self.session.command(setting + lines + ["destroy all"])
+        temps = {float(value) for value in trim_bench.ANALYSIS_TEMP.findall(text)}
+        if temps != {self.temp}:
+            raise ngspice.SimulationError(f"{self.name}: ngspice ran at {sorted(temps)} C, not {self.temp} C")
+        return text
+
+
+def trimmed_code(context):
+    with trim_bench.DelaySession(**context, name="jitter_trim") as session:
+        code, _, _ = trim.trim(lambda code: session.measure(code, TRIM_VDD, TRIM_TEMP))
+    return code
+
+
+def estimate(ramp, ramp_recipe, copy, vtrip, code):
+    """Ramp time, slope, integrated noise, resistor share and jitter at one code, in SI units."""
+    text = ramp.run([f"set vtrip = {vtrip:.7g}"] + ramp_recipe, code)
+    figures = ngspice.read_figures(text, ["t_ramp_ns", "slope_v_per_ns"])
+    ramp_s, slope = figures["t_ramp_ns"] * 1e-9, figures["slope_v_per_ns"] * 1e9
+
+    # RAMP held at V_trip, over the band that a ramp of ramp_s integrates
+    rawfile = f"noise2_code{code:02d}.raw"
+    path = os.path.join(copy.folder, rawfile)
+    if os.path.exists(path):
+        os.remove(path)
+    copy.run(["save all", f"noise v(nramp) vnhold dec 20 {noise.band_start(ramp_s):.6e} {BAND_TOP_HZ:.0e} 1",
+              "setplot noise2", "set filetype=ascii", f"write {rawfile}"], code, vhold=f"{vtrip:.7g}")
+    integrated = noise.read_integrated(path)
+    share = noise.resistor_share(integrated)
+    noise_v = integrated["onoise_total"]
+    return dict(ramp_s=ramp_s, slope=slope, noise_v=noise_v, share=share, rms_s=noise.rms_jitter(noise_v, slope))
+
+
+def run(root, header, netlist, folder, temp):
+    """Trimmed code, V_trip and the estimates by code."""
+    context = trim_bench.bench_context(root, header, netlist, folder)
+    templates = {}
+    for path in (RAMP_TEMPLATE, NOISE_TEMPLATE):
+        with open(os.path.join(root, path)) as handle:
+            templates[path] = handle.read()
+    ramp_deck, ramp_recipe = split_deck(templates[RAMP_TEMPLATE], header, netlist, root, context["top_given"],
+                                        RAMP_TEMPLATE)
+    # The noise copy has a deck of its own, because .noise needs the sparse solver
+    # and the macro's transient is far slower with it.
+    noise_deck, trip_recipe = split_deck(templates[NOISE_TEMPLATE], header, netlist, root, False, NOISE_TEMPLATE)
+
+    # trim beside the code-16 estimate
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        trimmed = pool.submit(trimmed_code, context)
+        with CodeSession(ramp_deck, folder, "jitter_ramp", temp) as ramp, \
+                CodeSession(noise_deck, folder, "jitter_noise", temp) as copy:
+            vtrip = ngspice.read_figures(copy.run(trip_recipe), ["vtrip_v"])["vtrip_v"]
+            results = {REFERENCE_CODE: estimate(ramp, ramp_recipe, copy, vtrip, REFERENCE_CODE)}
+            code = trimmed.result()
+            if code not in results:
+                results[code] = estimate(ramp, ramp_recipe, copy, vtrip, code)
+    return code, vtrip, results
+
+
+def main():
+    env = os.environ
+    with open(env["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    try:
+        code, vtrip, results = run(os.getcwd(), header, env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
+                                   env["SIGNOFF_TEMP"])
+    except (ngspice.SimulationError, noise.NoiseError, trim.TrimError) as error:
+        print(f"jitter bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code = {code}")
+    print(f"vtrip_v = {vtrip:.6f}")
+    for suffix, result in (("", results[code]), (f"_code{REFERENCE_CODE}", results[REFERENCE_CODE])):
+        print(f"t_ramp{suffix}_ns = {result['ramp_s'] * 1e9:.5f}")
+        print(f"slope{suffix}_v_per_ns = {result['slope'] * 1e-9:.6f}")
+        print(f"noise{suffix}_uv = {result['noise_v'] * 1e6:.3f}")
+        print(f"resistor_share{suffix}_pct = {result['share'] * 100:.5g}")
+        print(f"rms{suffix}_ps = {result['rms_s'] * 1e12:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
