@@ -15,9 +15,16 @@ VTRIG trig_src 0 pwl(0 0
 .save v(trig) v(out) v(vdd) i(vdd) v(xdut.ramp) v(xdut.trip)
 .control
 set num_threads=1
-tran 50p 1.665u
 set wr_singlescale
 set wr_vecnames
+
+* the train alone, at a step fine enough for the spread of its delays
+tran 20p 170n
+wrdata pulse_train_train.dat v(trig) v(out) v(vdd) i(vdd)
+destroy all
+
+* the whole record, for the pulse count, the swing and the slow levels of the hold
+tran 200p 1.665u
 wrdata pulse_train.dat v(trig) v(out) v(vdd) i(vdd) v(xdut.ramp) v(xdut.trip)
 .endc
 .end

@@ -87,6 +87,30 @@ def pulse_train_figures(time, trig, out, supply_current, vdd, periodic):
     }
 
 
+def train_figures(time, trig, out, supply_current, vdd, periodic):
+    """Supply current and delays over the first `periodic` whole trigger periods of a record.
+
+    Every one of those triggers must give exactly one output edge.
+    """
+    half = vdd / 2
+    starts = crossings(time, trig, half)
+    if len(starts) < periodic + 1:
+        raise WaveformError(f"found {len(starts)} trigger edges, expected at least {periodic + 1}")
+    starts = starts[:periodic + 1]
+    edges = crossings(time, out, half)
+    delays = []
+    for start, stop in zip(starts[:-1], starts[1:]):
+        inside = edges[(edges > start) & (edges <= stop)]
+        if len(inside) != 1:
+            raise WaveformError(f"the trigger at {start * 1e9:.3f} ns gave {len(inside)} output edges")
+        delays.append(inside[0] - start)
+    return {
+        "idd_ua": -average(time, supply_current, starts[0], starts[-1]) * 1e6,
+        "delay_ns": float(numpy.mean(delays)) * 1e9,
+        "delay_spread_ps": (max(delays) - min(delays)) * 1e12,
+    }
+
+
 def held_trigger_fall(time, trig, half, held_start):
     """Time at which the last, held trigger falls; the record must go on after it."""
     falls = crossings(time, trig, half, rising=False)
@@ -244,6 +268,7 @@ def settle_figures(steady, wake, writes, vdd):
 
 
 SWEEP_LINE = re.compile(r"^code_delay\s+(\S+)\s+(\S+)\s*$")
+CURRENT_LINE = re.compile(r"^code_current\s+(\S+)\s+(\S+)\s*$")
 MARGIN_LINE = re.compile(r"^margin_mv_code(\S+)\s*=\s*(\S+)\s*$")
 HALT_LINE = re.compile(r"^halt_mv_code(\S+)\s*=\s*(\S+)\s*$")
 
@@ -289,6 +314,27 @@ def step_figures(delays):
     }
 
 
+def read_currents(text, codes=32):
+    """Output currents by code from lines 'code_current CODE CURRENT_UA'; every code exactly once."""
+    currents = values_by_code(text, CURRENT_LINE, range(codes))
+    if min(currents.values()) <= 0:
+        raise WaveformError("a mirror current is not positive")
+    return [currents[code] for code in range(codes)]
+
+
+def current_step_figures(currents):
+    """Steps of the mirror's output current against code (the current rises with the code)."""
+    steps = [currents[code + 1] - currents[code] for code in range(len(currents) - 1)]
+    mean_step = (currents[-1] - currents[0]) / (len(currents) - 1)
+    if mean_step <= 0:
+        raise WaveformError("the current does not rise over the code range")
+    return {
+        "current_code16_ua": currents[16],
+        "min_current_step_ua": min(steps),
+        "current_step_ratio": max(steps) / mean_step,
+    }
+
+
 def inversion_figures(text, codes=(0, 31)):
     """Worst capacitor margin (lowest) and halt depth (highest) over the codes a deck printed."""
     return {"margin_mv": min(values_by_code(text, MARGIN_LINE, codes).values()),
@@ -309,7 +355,12 @@ def main(argv=None):
                                ["time", "v(trig)", "v(out)", "v(vdd)", "i(vdd)", "v(xdut.ramp)", "v(xdut.trip)"])
             signals = (table["time"], table["v(trig)"], table["v(out)"], table["i(vdd)"])
             vdd = float(table["v(vdd)"][0])
-            print_figures(pulse_train_figures(*signals, vdd, periodic=8))
+            # the train's current and delays come from its own run at a finer step
+            train = read_table(os.path.join(folder, "pulse_train_train.dat"), ["time", "v(trig)", "v(out)", "i(vdd)"])
+            figures = pulse_train_figures(*signals, vdd, periodic=8)
+            figures.update(train_figures(train["time"], train["v(trig)"], train["v(out)"], train["i(vdd)"], vdd,
+                                         periodic=8))
+            print_figures(figures)
             print_figures(hold_figures(*signals, table["v(xdut.ramp)"], table["v(xdut.trip)"], vdd))
         elif argv == ["recovery"]:
             records = {}
@@ -329,11 +380,14 @@ def main(argv=None):
         elif argv == ["code_sweep"]:
             with open(os.path.join(folder, "run.log")) as handle:
                 print_figures(step_figures(read_sweep(handle.read())))
+        elif argv == ["mirror_steps"]:
+            with open(os.path.join(folder, "run.log")) as handle:
+                print_figures(current_step_figures(read_currents(handle.read())))
         elif argv == ["inversion"]:
             with open(os.path.join(folder, "run.log")) as handle:
                 print_figures(inversion_figures(handle.read()))
         else:
-            print("usage: python3 -m delaygen.waveform pulse_train|recovery|wake_settle|code_sweep|inversion", file=sys.stderr)
+            print("usage: python3 -m delaygen.waveform pulse_train|recovery|wake_settle|code_sweep|mirror_steps|inversion", file=sys.stderr)
             return 2
     except (WaveformError, OSError) as error:
         print(f"waveform: {error}", file=sys.stderr)

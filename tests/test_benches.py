@@ -65,6 +65,10 @@ def test_pulse_train_deck(fake_root):
     assert figures["idd_ua"] == pytest.approx(100, rel=0.01)
     assert hold["hold_excess_ua"] == pytest.approx(0, abs=0.5)
     assert hold["held_ramp_min_v"] == pytest.approx(1.8, abs=1e-3)
+    fine = waveform.read_table(str(fake_root / "pulse_train_train.dat"), ["time", "v(trig)", "v(out)", "i(vdd)"])
+    train = waveform.train_figures(fine["time"], fine["v(trig)"], fine["v(out)"], fine["i(vdd)"], 1.8, periodic=8)
+    assert train["delay_ns"] == pytest.approx(known_delay_ns(16), abs=0.01)
+    assert train["idd_ua"] == pytest.approx(100, rel=0.01)
 
 
 def test_recovery_deck(fake_root):
@@ -125,11 +129,29 @@ def test_trim_bench_uses_the_macro_that_signoff_gives(trim_run, capsys):
     assert trim_bench.main() == 0
     figures = ngspice.read_figures(capsys.readouterr().out, ["code"])
     assert figures["code"] == 2
-    deck = (trim_run / "code02_1.8V_27C.sp").read_text()
-    assert "spice/delay_generator.spice" not in deck
+    deck = (trim_run / "trim_session.sp").read_text()
+    assert "spice/delay_generator.spice" not in deck and ".control" not in deck
 
 
 def test_trim_deck_needs_the_top_include_when_the_macro_is_given():
-    template = "* delay\n.param code=16\n.include $ROOT/benches/fixture.spice\n"
+    template = "* delay\n.param code=16\n.include $ROOT/benches/fixture.spice\n.control\ntran 20p 15n\n.endc\n"
     with pytest.raises(ngspice.SimulationError):
         trim_bench.delay_deck(template, HEADER, "cells.spice", "/root", 4, "1.8", "27", top_given=True)
+
+
+def test_trim_deck_needs_a_control_block():
+    template = "* delay\n.param code=16\n"
+    with pytest.raises(ngspice.SimulationError):
+        trim_bench.delay_deck(template, HEADER, "cells.spice", "/root", 4, "1.8", "27")
+
+
+def test_trim_session_runs_each_delay_at_its_own_condition(trim_run):
+    # the stand-in's delay falls 50 ps a code; the temperature must follow each call
+    context = trim_bench.bench_context(str(trim_run), HEADER, str(trim_run / "cells.spice"), str(trim_run))
+    with trim_bench.DelaySession(**context) as session:
+        assert session.measure(8, "1.8", "27") == pytest.approx(known_delay_ns(8), abs=0.005)
+        assert session.measure(24, "1.62", "-40") == pytest.approx(known_delay_ns(24), abs=0.005)
+        assert session.measure(4, "1.98", "85") == pytest.approx(known_delay_ns(4), abs=0.005)
+    log = (trim_run / "trim_session.log").read_text()
+    assert [float(temp) for temp in trim_bench.ANALYSIS_TEMP.findall(log)] == [27, -40, 85]
+    assert (trim_run / "trim_session.sp").read_text().count(".param code=8") == 1

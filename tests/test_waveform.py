@@ -62,11 +62,40 @@ def test_supply_sign_and_scale():
     assert figures["idd_ua"] == pytest.approx(40.0, rel=1e-6)
 
 
+def test_train_figures_match_the_whole_record():
+    delays = [5.0e-9] * 9
+    delays[6] = 5.03e-9
+    signals = train(delays, supply_ua=40.0)
+    figures = waveform.train_figures(*signals, VDD, periodic=8)
+    whole = waveform.pulse_train_figures(*signals, VDD, periodic=8)
+    assert figures["delay_spread_ps"] == pytest.approx(30, abs=0.5)
+    assert figures["idd_ua"] == pytest.approx(40.0, rel=1e-6)
+    for name in ("idd_ua", "delay_ns", "delay_spread_ps"):
+        assert figures[name] == pytest.approx(whole[name])
+
+
+def test_train_cut_after_the_ninth_trigger():
+    # the train's own record stops a few ns after the ninth trigger rises
+    time, trig, out, supply = train([5e-9] * 9)
+    kept = time <= 170e-9
+    figures = waveform.train_figures(time[kept], trig[kept], out[kept], supply[kept], VDD, periodic=8)
+    assert figures["delay_ns"] == pytest.approx(5.0, abs=1e-3)
+
+
+def test_train_trigger_without_edge_fails():
+    time, trig, out, supply = train([5e-9] * 9)
+    out[(time > 60e-9) & (time < 80e-9)] = 0
+    with pytest.raises(waveform.WaveformError):
+        waveform.train_figures(time, trig, out, supply, VDD, periodic=8)
+
+
 def test_wrong_trigger_count_fails():
     time, trig, out, supply = train([5e-9] * 9)
     trig[time > 150e-9] = 0
     with pytest.raises(waveform.WaveformError):
         waveform.pulse_train_figures(time, trig, out, supply, VDD, periodic=8)
+    with pytest.raises(waveform.WaveformError):
+        waveform.train_figures(time, trig, out, supply, VDD, periodic=8)
 
 
 def sweep_text(delays):
@@ -94,6 +123,40 @@ def test_non_monotonic_step_is_negative_wherever_it_is():
 def test_missing_or_garbled_sweep_fails(text):
     with pytest.raises(waveform.WaveformError):
         waveform.read_sweep(text)
+
+
+def current_text(currents):
+    return "\n".join(f"code_current {code} {current}" for code, current in enumerate(currents))
+
+
+def test_known_current_steps():
+    # 48 base units of 0.625 uA, and one unit more a code
+    currents = [(48 + code) * 0.625 for code in range(32)]
+    figures = waveform.current_step_figures(waveform.read_currents(current_text(currents)))
+    assert figures["current_code16_ua"] == pytest.approx(40.0)
+    assert figures["min_current_step_ua"] == pytest.approx(0.625)
+    assert figures["current_step_ratio"] == pytest.approx(1.0)
+
+
+def test_double_current_step_is_found_wherever_it_is():
+    # one base unit moved to bit 3: the steps into codes 8 and 24 are two units
+    for moved in (3, 0):
+        currents = [(47 + code + (code >> moved & 1)) * 0.625 for code in range(32)]
+        figures = waveform.current_step_figures(currents)
+        assert figures["current_step_ratio"] == pytest.approx(2 * 31 / 32, rel=1e-6)
+        assert figures["min_current_step_ua"] == pytest.approx(0.0)
+
+
+def test_falling_current_fails():
+    with pytest.raises(waveform.WaveformError):
+        waveform.current_step_figures([40.0 - 0.625 * code for code in range(32)])
+
+
+@pytest.mark.parametrize("text", ["", current_text([40.0] * 31), current_text([40.0] * 31) + "\ncode_current 31 x",
+                                  current_text([-1.0] + [40.0] * 31)])
+def test_missing_or_garbled_currents_fail(text):
+    with pytest.raises(waveform.WaveformError):
+        waveform.read_currents(text)
 
 
 def test_garbled_table_fails(tmp_path):
