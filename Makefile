@@ -6,7 +6,7 @@ CONFIGS = $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signo
 CELLS = mirror_trim ramp_node trip_inverter trigger_control pulse_shaper
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists layout figures datasheet tables model-mismatch delay test pytest signoff sim-%
+.PHONY: all setup netlists layout figures datasheet tables model-mismatch delay step-check test pytest signoff sim-%
 
 all: delay
 
@@ -75,6 +75,12 @@ delay: netlists layout
 # one bench at typical while designing, e.g. make sim-code_sweep
 sim-%: netlists layout
 	signoff sim $(CONFIG) $* --corner tt
+
+# every bench whose step was chosen by the check; trim builds its decks from benches/delay.sp
+STEP_CHECK_BENCHES = vtrip trim recovery inversion delay code_sweep pulse_train jitter
+
+step-check: netlists layout
+	$(PYTHON) scripts/step_check.py --corners tt,slow --record doc/step_check.rst $(STEP_CHECK_BENCHES)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

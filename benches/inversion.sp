@@ -19,7 +19,7 @@ XCAP 0 capgate 0 0 sky130_fd_pr__nfet_01v8 L=3.8 W=5 nf=1 ad=1.45 as=1.45 pd=10.
 set num_threads=1
 
 * static trip point
-dc VSWEEP 0 2 1m
+dc VSWEEP 0 2 10m
 let half = v(vdd)[0]/2
 meas dc vtrip_v when v(vtrip_out)=$&half cross=1
 echo "vtrip_v = $&vtrip_v"
@@ -29,7 +29,7 @@ destroy all
 foreach step 0 31
   alterparam code = $step
   reset
-  tran 20p 15n
+  tran 10p 15n
   let half = v(vdd)[0]/2
   meas tran t_start when v(trig)=$&half rise=1
   meas tran t_stop when v(trig)=$&half fall=1

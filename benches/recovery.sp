@@ -17,7 +17,7 @@ set wr_vecnames
 foreach step 0 31
   alterparam code = $step
   reset
-  tran 10p 212n
+  tran 20p 212n
   set record = recovery_code$step
   wrdata $record v(trig) v(out) v(vdd)
   destroy all

@@ -9,7 +9,7 @@ XLOAD vdd vdd trip pre_b dis dis_b latched vdd 0 trigger_control
 set num_threads=1
 
 * at the run's own supply and temperature
-dc VRAMP 0 2 0.5m
+dc VRAMP 0 2 10m
 let half = v(vdd)[0]/2
 let supply = v(vdd)[0]
 meas dc vtrip_v when v(trip)=$&half cross=1
@@ -23,7 +23,7 @@ set swing_run = $&swing
 alterparam vdd = 1.8
 reset
 option temp = 27
-dc VRAMP 0 2 0.5m
+dc VRAMP 0 2 10m
 let half = v(vdd)[0]/2
 let supply_ref = v(vdd)[0]
 meas dc vtrip_ref when v(trip)=$&half cross=1

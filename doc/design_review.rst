@@ -165,3 +165,85 @@ estimates of the layout, model and logic plans.
 Checked in that reading and found sound: the re-precharge of H1 (DIS falls one stage after TRIP
 and PRE_B two stages later, so precharge and discharge never overlap), the IREF n-well, the area
 and the supply current near 80 uA at tt.
+
+A fourth reading looked at the signed-off macro on its flat extraction under conditions that no
+row sets (H4 to H7), with decks kept outside the project at tt, slow and fast, code 16, and then
+at the plan for the trim loop, CI time and a supply-tracking ramp, with short trials on the
+extraction and the kit's standard cells (Q1 to Q3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H4
+     - A 50 mV dip of VDD held from the middle of the ramp through the trip moves the delay by
+       +2.5 % at tt, +4.2 % at slow and +2.1 % at fast. RAMP hangs on a capacitor to VSS while
+       the trip point follows about 0.37 of the dip, and at slow the stages after the trip slow
+       down as well.
+     - a supply bounce of the column ADC eats the 2 % trim window
+     - A MIM capacitor from RAMP to VDD carrying about 0.6 of the ramp's capacitance, sized on a
+       droop bench at the five corners.
+     - Nothing yet. The droop bench and its row (1 % at most) come with the supply-tracking ramp.
+   * - H5
+     - The trim search has only run against the model's delay tables and a sampler described by
+       the flow's timing figures, so the loop of logic, sampler and transistors is not shown at
+       any corner.
+     - the on-chip trim is unproven on the macro
+     - Run the state machine in Icarus inside ngspice, with the kit's flip-flop and clock buffer
+       at transistor level and the flat extraction, at each corner's own supply and temperature.
+     - Nothing yet. Today only ``logic_bench`` (model tables, flow sampler delays) covers the
+       search.
+   * - H6
+     - CI took 41.9 minutes (267 CPU minutes) on one machine of this kind and 17.9 minutes on
+       another. Every transient ran at a 20 ps step by habit, the DC sweeps at 0.5 to 1 mV solved
+       the whole circuit at each of up to 4,001 points, each trim delay paid for parsing the deck,
+       and the planted mirror fault reran the 32-code sweep at five corners.
+     - CI can miss its time limit on a slower machine
+     - Steps chosen by an accuracy check against a 10 ps run, DC sweeps at a step that
+       interpolation resolves, one ngspice session per trim run, and the mirror fault aimed at the
+       mirror's own current steps (a sweep of 32 operating points).
+     - ``make step-check`` (``doc/step_check.rst``) at tt and slow on every bench whose step
+       changed, and the CPU time of ``.ci/run`` against the tree before the change, both run on
+       one machine (README).
+   * - H7
+     - The jitter bench estimated at code 16, while the macro runs at the code that its trim
+       chose. At fast that code carries about 15 % more current, and the model gave 4.5 ps there
+       against 5.4 ps from the bench at code 16.
+     - the stretch figure misstates the macro in use
+     - The jitter bench runs the production trim at 1.8 V and 27 C first and estimates at that
+       code, printing the code-16 figure beside it.
+     - ``jitter`` bench at every corner (``code``, ``rms_ps``, ``rms_code16_ps``).
+   * - Q1
+     - Sizing the MIM by dV_trip/dVDD of about 0.5 undersizes it. On the extracted trip inverter
+       the slope is 0.37 to 0.40, and at slow the stages after the trip add about 2 % for the
+       dip, so 100 fF left +1.6 % at slow where 130 fF gave +0.9 %.
+     - would block the droop row at slow
+     - Size the MIM from the droop bench at all five corners, and try a faster trip stage at slow.
+     - Nothing yet, as H4.
+   * - Q2
+     - The MIM follows the kit's capacitor corner (high at slow) and the MOSCAP does not. With
+       130 fF the slow delay at code 16 grows 7.6 %, slow trims near code 30 and the worst of
+       today's mismatch samples would pin at code 31.
+     - would erode ``mismatch_trim`` and ``trimmed_delay`` at slow
+     - Budget the reach again, with about 6 % less total capacitance or more base current, so
+       that slow trims near code 24.
+     - Nothing yet for the split ramp. Today's reach is covered by the trim bench's codes and
+       ``mismatch_trim`` (codes 20 to 25 at slow, none at 31).
+   * - Q3
+     - An aim in minutes names no machine, and the steps of transients alone leave the DC sweeps
+       (vtrip, the jitter bench's trip point) untouched.
+     - the CI aim would not hold on a slower machine
+     - The aim is a ratio of CPU time between the old and new trees on one machine, and the DC
+       sweeps run at a coarse step with the crossing interpolated.
+     - As H6.
+
+Checked in that reading and found sound: the recovery after a full trigger and a 1 ns low phase
+(within 0.1 % at tt, slow and fast), twice the output load (+0.5 to +1.2 %), the supply current
+with EN low (20 nA at tt, 2.6 uA at fast with TRIG toggling at 50 MHz), and the wake-up, which the
+datasheet states. A trigger shorter than the delay followed by a 1 ns low phase leaves RAMP short
+of VDD and the next delay 1 to 10 % early, which the 8 ns high time of the TRIG pin excludes.

@@ -43,6 +43,10 @@ the sign-off run's own code sweep and model benches again on the same extracted 
 | TRIM4..TRIM0 | input | static binary trim code, 16 at mid range |
 | OUT | output | sampling pulse into 200 fF; rises 5.0 ns after TRIG, falls after TRIG falls |
 
+TRIG must stay high for at least 8 ns. A trigger shorter than the delay ends the ramp before the
+trip, and with a low phase of only 1 ns after it RAMP is not back at VDD, so the next delay comes 1
+to 10 % early.
+
 TRIG and OUT are on met4 at the bottom edge, EN, TRIM4..TRIM0 and IREF on met4 at the top edge,
 VSS on met1 and VDD on met2 in the strip at the left edge. `make layout` writes the GDS, the LEF
 abstract and a behavioural Verilog view (`views/delay_generator.v`, delays from the model's typical
