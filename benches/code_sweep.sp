@@ -12,7 +12,7 @@ while step < 32
   reset
   * nothing after OUT's edge is measured, so stop once OUT passes 1.2 V, above half of every supply
   stop when v(out) > 1.2
-  tran 20p 15n
+  tran 15p 15n
   let half = v(vdd)[0]/2
   * a failed measure keeps its old value, so clear it first
   let td = 0
