@@ -16,8 +16,8 @@ OUT = "build/step_check"
 REFERENCE_TRAN = "10p"
 REFERENCE_DC = "0.5m"
 
-# command benches that build their decks from a plain bench's deck
-COMMAND_DECKS = {"trim": "benches/delay.sp", "jitter": "benches/jitter.sp"}
+# command benches that build their decks from plain decks, with spaces between them
+COMMAND_DECKS = {"trim": "benches/delay.sp", "jitter": "benches/jitter.sp benches/jitter_noise.sp"}
 
 TRAN = re.compile(r"(?im)^([ \t]*\.?tran[ \t]+)(\S+)")
 DC = re.compile(r"(?im)^([ \t]*\.?dc[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)")
@@ -253,6 +253,8 @@ def record(root, benches, corners, steps, results, verdict):
              "larger. Counts and codes must be equal. "
              "The hold current excess (``hold_excess_ua``) is the held current less the rest current and sits near "
              "zero, so it is held to 0.1 % of the larger of those two currents. "
+             "The highest TRIP while a trigger is held (``held_trip_max_v``) sits near VSS, so it is held to 0.1 % "
+             "of its swing, which the held ramp's level at VDD (``held_ramp_min_v``) gives. "
              "A value printed as nan (a trigger that gave no output edge) must be nan in both runs. "
              "A missing, failed or unreadable figure fails the check.", ""]
 
@@ -303,8 +305,11 @@ def main():
         return 1
     steps = {}
     for bench in args.benches:
-        with open(os.path.join(ROOT, decks[bench])) as handle:
-            steps[bench] = (decks[bench], steps_of(handle.read()))
+        found = []
+        for deck in decks[bench].split():
+            with open(os.path.join(ROOT, deck)) as handle:
+                found += steps_of(handle.read())
+        steps[bench] = (decks[bench], found)
 
     out = os.path.join(ROOT, OUT)
     tree = os.path.join(out, "tree")
