@@ -357,8 +357,10 @@ def main():
         verdict = f"All {total} figures lie within their tolerance."
     print(f"step check: {verdict}")
     if args.record and len(results) == len(args.benches) * len(corners):
+        # described before the file is opened, which would show as a change of the tree
+        text = record(ROOT, args.benches, corners, steps, results, verdict)
         with open(os.path.join(ROOT, args.record), "w") as handle:
-            handle.write(record(ROOT, args.benches, corners, steps, results, verdict))
+            handle.write(text)
     return 1 if failures or bad else 0
 
 
