@@ -209,7 +209,9 @@ extraction and the kit's standard cells (Q1 to Q3).
        mirror's own current steps (a sweep of 32 operating points).
      - ``make step-check`` (``doc/step_check.rst``) at tt and slow on every bench whose step
        changed, and the CPU time of ``.ci/run`` against the tree before the change, both run on
-       one machine (README).
+       one machine (README). The check also showed three habitual steps too coarse (inversion,
+       code sweep, pulse train), now finer, and one figure of ``wake_settle`` that no step holds
+       (``doc/notes/wake_settle-knife_edge.rst``).
    * - H7
      - The jitter bench estimated at code 16, while the macro runs at the code that its trim
        chose. At fast that code carries about 15 % more current, and the model gave 4.5 ps there
@@ -217,7 +219,9 @@ extraction and the kit's standard cells (Q1 to Q3).
      - the stretch figure misstates the macro in use
      - The jitter bench runs the production trim at 1.8 V and 27 C first and estimates at that
        code, printing the code-16 figure beside it.
-     - ``jitter`` bench at every corner (``code``, ``rms_ps``, ``rms_code16_ps``).
+     - ``jitter`` bench at every corner (``code``, ``rms_ps``, ``rms_code16_ps``). At the trimmed
+       codes 20, 24, 18, 26 and 15 it gives 4.34, 3.42, 5.26, 4.24 and 4.31 ps, against 4.62, 3.82,
+       5.42, 4.91 and 4.24 ps at code 16. The stretch row still misses at fast.
    * - Q1
      - Sizing the MIM by dV_trip/dVDD of about 0.5 undersizes it. On the extracted trip inverter
        the slope is 0.37 to 0.40, and at slow the stages after the trip add about 2 % for the

@@ -48,9 +48,12 @@ at the left edge.
 
 ## Results
 
-Every figure comes from one of two runs of this commit, on the same benches and at the five
-corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V, 85 C, low R
-and C), sf and fs (1.8 V, 27 C). The datasheet (`doc/datasheet.md`) has the same figures by topic.
+The figures come from runs at the five corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R
+and C), fast (ff, 1.98 V, 85 C, low R and C), sf and fs (1.8 V, 27 C). The extracted, model and
+logic lines are from the sign-off run of this tree's `.ci/run`. The schematic lines and the
+model's mismatch lines were run on tree 7ef5b30, before the benches' steps were chosen by the
+step check, and were not run again. The datasheet (`doc/datasheet.md`) has the same figures by
+topic.
 
 - extracted: the whole sign-off run, `signoff run signoff/delay_generator.toml`, on the flat
   extraction of the drawn macro (capacitance only), with the drawn wiring between the leaves;
@@ -65,7 +68,7 @@ and C), sf and fs (1.8 V, 27 C). The datasheet (`doc/datasheet.md`) has the same
 | Untrimmed delay at code 16 (ns) | 4.0 to 6.0, tt only | schematic | 4.88 | | | | |
 | | | extracted | 5.27 | | | | |
 | Trimmed delay at 1.8 V, 27 C (ns) | 4.9 to 5.1 | schematic | 5.01 | 4.99 | 5.02 | 5.03 | 5.03 |
-| | | extracted | 5.01 | 5.00 | 4.98 | 5.02 | 4.98 |
+| | | extracted | 5.01 | 5.00 | 4.98 | 5.03 | 4.98 |
 | Code chosen by that trim | | schematic | 14 | 17 | 12 | 19 | 9 |
 | | | extracted | 20 | 24 | 18 | 26 | 15 |
 | Delay with that code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.1 to 5.9 | schematic | 4.49 to 5.56 | 4.52 to 5.50 | 4.46 to 5.60 | 4.53 to 5.56 | 4.49 to 5.61 |
@@ -77,27 +80,29 @@ and C), sf and fs (1.8 V, 27 C). The datasheet (`doc/datasheet.md`) has the same
 | | | extracted | | 20 to 25 | | | |
 | | | model, 10,000 draws | | 19 to 23 | | | |
 | Lowest ramp above the capacitor threshold, codes 0 and 31 (mV) | 0 or more | schematic | 300 | 71 | 507 | 253 | 339 |
-| | | extracted | 287 | 48 | 483 | 238 | 328 |
+| | | extracted | 287 | 48 | 482 | 238 | 327 |
 | Smallest code step (ps) | 0 or more | schematic | 43.6 | 39.1 | 49.4 | 47.3 | 40.4 |
-| | | extracted | 45.7 | 40.8 | 51.1 | 49.6 | 41.8 |
+| | | extracted | 45.7 | 40.7 | 51.4 | 49.9 | 41.8 |
 | Largest step over the mean step | 2 or less | schematic | 1.60 | 1.60 | 1.62 | 1.61 | 1.61 |
-| | | extracted | 1.61 | 1.60 | 1.62 | 1.61 | 1.61 |
+| | | extracted | 1.61 | 1.60 | 1.61 | 1.61 | 1.61 |
 | Largest step as a share of the delay (%) | 3 or less | schematic | 1.84 | 1.70 | 1.93 | 1.86 | 1.82 |
-| | | extracted | 1.80 | 1.60 | 1.89 | 1.82 | 1.77 |
+| | | extracted | 1.80 | 1.60 | 1.88 | 1.82 | 1.77 |
 | Supply current, 50 MHz trigger (uA) | 150 or less, tt only | schematic | 79.9 | | | | |
 | | | extracted | 84.9 | | | | |
 | Delay spread over a 50 MHz train (ps) | 10 or less, tt only | schematic | 0.63 | | | | |
-| | | extracted | 2.57 | | | | |
+| | | extracted | 1.48 | | | | |
 | Triggers without exactly one output pulse | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
 | | | extracted | 0 | 0 | 0 | 0 | 0 |
 | Output swing into 200 fF (% of VDD) | 90 or more | schematic | 100.0 | 100.0 | 99.98 | 100.0 | 100.0 |
 | | | extracted | 100.0 | 100.0 | 99.99 | 100.0 | 100.0 |
-| RMS jitter, estimate from .noise (ps) | 5 or less, stretch | schematic | 4.79 | 3.90 | **5.54** | **5.08** | 4.39 |
-| | | extracted | 4.62 | 3.82 | **5.42** | 4.91 | 4.24 |
-| | | model | 4.18 | 3.42 | 4.51 | 4.09 | 4.21 |
+| RMS jitter at the code trimmed at 1.8 V, 27 C, estimate from .noise (ps) | 5 or less, stretch | extracted | 4.34 | 3.42 | **5.26** | 4.24 | 4.31 |
+| Code of that trim | | extracted | 20 | 24 | 18 | 26 | 15 |
+| RMS jitter at code 16 (ps) | | schematic | 4.79 | 3.90 | 5.54 | 5.08 | 4.39 |
+| | | extracted | 4.62 | 3.82 | 5.42 | 4.91 | 4.24 |
+| RMS jitter at the model bench's own trimmed code (ps) | | model | 4.18 | 3.42 | 4.51 | 4.09 | 4.21 |
 | Model delay at the transistors' trimmed code, own supply and temperature (ns) | | model | 4.98 | 4.96 | 4.98 | 5.00 | 4.94 |
-| | | extracted | 5.01 | 5.02 | 5.01 | 5.02 | 4.98 |
-| Model against transistors at that code (%) | 3 or less | model | 0.55 | 1.08 | 0.63 | 0.48 | 0.79 |
+| | | extracted | 5.01 | 5.02 | 5.01 | 5.03 | 4.98 |
+| Model against transistors at that code (%) | 3 or less | model | 0.59 | 1.07 | 0.66 | 0.52 | 0.81 |
 | The same without Q_iout (%), for P1 | | model | -5.1 | -2.3 | -8.5 | -7.0 | -3.2 |
 | Trim search testbench failures, 90 cases | 0 | logic | 0 | | | | |
 | Unknown outputs after reset, 438 checks | 0 | logic | 0 | | | | |
@@ -105,24 +110,25 @@ and C), sf and fs (1.8 V, 27 C). The datasheet (`doc/datasheet.md`) has the same
 | Worst setup slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 13.35 | | | | |
 | Worst hold slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 0.277 | | | | |
 | Held-phase current above the rest current (uA), project row | 5 or less | schematic | 0.00 | 0.00 | -1.24 | 0.00 | -0.01 |
-| | | extracted | 0.00 | 0.00 | -1.26 | 0.00 | -0.01 |
+| | | extracted | 0.00 | 0.00 | -1.26 | 0.01 | -0.01 |
 | Shortest TRIG low time, codes 0 and 31 (ns), project row | 1 or less | schematic | 0.5 | 1.0 | 0.5 | 0.5 | 0.5 |
 | | | extracted | 1.0 | 1.0 | 0.5 | 1.0 | 1.0 |
 | Wake-up after EN rises, code 16 (ns), project row | 200 or less | schematic | 85 | 65 | 105 | 85 | 65 |
 | | | extracted | 165 | 165 | 145 | 165 | 165 |
 | Settle after a TRIM write, 15 to 16 and 8 to 24 (ns), project row | 200 or less | schematic | 85 | 85 | 85 | 85 | 85 |
 | | | extracted | 145 | 145 | 145 | 145 | 145 |
-| Bias resistor's share of the ramp noise (%), project row | 0.1 or more | schematic | 1.99 | 1.83 | 2.17 | 2.16 | 1.80 |
-| | | extracted | 1.96 | 1.83 | 2.17 | 2.14 | 1.77 |
+| Bias resistor's share of the ramp noise (%), project row | 0.1 or more | schematic, code 16 | 1.99 | 1.83 | 2.17 | 2.16 | 1.80 |
+| | | extracted, trimmed code | 2.00 | 1.85 | 2.24 | 2.21 | 1.81 |
 | Ramp swing relative to 1.8 V, 27 C (%), project row | 87 to 113 | schematic | **85.4 to 114.5** | **85.6 to 114.4** | **85.2 to 114.7** | **86.4 to 113.7** | **84.2 to 115.6** |
-| | | extracted | **85.4 to 114.5** | **85.6 to 114.4** | **85.3 to 114.6** | **86.4 to 113.7** | **84.2 to 115.6** |
+| | | extracted | **85.4 to 114.5** | **85.6 to 114.4** | **85.2 to 114.6** | **86.4 to 113.7** | **84.2 to 115.6** |
 | Halt depth below V_trip (mV), project row | 60 or less | schematic | **103** | **150** | **67** | **110** | **98** |
-| | | extracted | **116** | **173** | **93** | **125** | **111** |
+| | | extracted | **116** | **173** | **94** | **126** | **112** |
 
 Figures in bold miss their limit. Every locked binding row is met on the extracted macro at every
 corner, the model agrees with it within 1.1 %, the logic rows are met, and so is every project row
 but the last two, which stand in `signoff/pending` for the
-review's findings R1 and R2. The stretch jitter row, which gates nothing, misses at fast. The
+review's findings R1 and R2. The stretch jitter row, which gates nothing, misses at fast, where
+the trim picks code 18 and the estimate is 5.26 ps (5.42 ps at code 16). The
 recovery, wake-up and settle times are found on a grid: low phases of 3, 2, 1 and 0.5 ns, and
 triggers every 20 ns from 5 ns after the event, so a wake-up of 165 ns means that the ninth trigger
 after EN is the first that stays within a quarter step.
@@ -132,9 +138,12 @@ adds capacitance on IOUT (26.9 fF with its coupling, against a budget of about 2
 and on the control's nets, so every corner trims 6 to 7 codes higher than on the schematic.
 
 The jitter figure is an estimate from `.noise`, because ngspice has no periodic noise analysis
-and its devices are silent in transient. The ramp is held at the static trip point, its noise
-voltage is integrated from 1/(2 pi^2 T_ramp) to 10 GHz and divided by the ramp slope at the trip
-point. The noise of the trip inverter itself is not included. The model's jitter line is also an
+and its devices are silent in transient. The jitter bench first runs the production trim at 1.8 V
+and 27 C on the same netlist, because the macro runs at the code that this trim picks, and then
+estimates at that code and at code 16, at the corner's own supply and temperature. The ramp is
+held at the static trip point, its noise voltage is integrated from 1/(2 pi^2 T_ramp) to 10 GHz
+and divided by the ramp slope at the trip point. The noise of the trip inverter itself is not
+included. The model's jitter line is also an
 estimate from `.noise`: the mirror's output current noise integrated over the ramp time, with the
 precharge's kT/C added.
 
@@ -172,13 +181,17 @@ edge moves against the clock by design (`doc/notes/trim_search-sampler_hold_pad.
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each
-must make a check fail that passes without it.
+must make a check fail that passes without it. The mirror fault is aimed at the mirror's own bench, which
+steps the extracted mirror through the 32 codes at 32 operating points. Its row bounds the
+largest current step to 1.25 times the mean step, because with equal current steps the delay's
+largest step is already 1.6 times its mean, against the limit of 2. The fault's double step also
+fails `step_ratio` of the code sweep, a bench sixty times longer.
 
 | Patch | Slip | Caught by | In the last run |
 |---|---|---|---|
 | `ramp_capacitor_width.patch` | ramp capacitor entered 0.5 um wide in the schematic | LVS of ramp_node | caught |
 | `ramp_via_missing.patch` | via2 from RAMP to the trip inverter's pad left out of the macro | LVS of the macro | caught |
-| `mirror_unit_wrong_bit.patch` | one base unit of the mirror map typed as a TRIM3 unit, which moves the model's I(code) | row `step_ratio`, 2.37 to 2.38 at every corner | caught |
+| `mirror_unit_wrong_bit.patch` | one base unit of the mirror map typed as a TRIM3 unit, which moves the model's I(code) | row `current_step_ratio` of mirror_trim, 1.94 at tt, slow and fast | caught |
 | `trim_search_lsb_skipped.patch` | the search stops after bit 1 | row `logic_bench`, 42 failures | caught |
 
 ## Layout
@@ -192,7 +205,7 @@ by `scripts/layout_png.py` from `build/layout/delay_generator.gds` (`make figure
 
 | Cell | Size (um) | Area (um2) | Own row on its extraction, tt, slow and fast |
 |---|---|---|---|
-| mirror_trim | 42.14 x 45.70 | 1925.8 | output current at code 16, 39.05 to 39.19 uA |
+| mirror_trim | 42.14 x 45.70 | 1925.8 | output current at code 16, 39.05 to 39.19 uA; largest current step over the mean step, 1.000 |
 | ramp_node | 9.60 x 14.00 | 134.4 | ramp capacitance, 168 to 177 fF |
 | trip_inverter | 3.60 x 14.00 | 50.4 | trip point, 52.1 to 52.4 % of VDD |
 | trigger_control | 19.52 x 14.00 | 273.3 | TRIP to DIS, 122 to 290 ps |
@@ -221,15 +234,33 @@ last line is `SIGNOFF PASS` is signed off. Today the run of `signoff/delay_gener
 | `make layout` | draws every cell and the macro in batch Magic into `build/layout`, with the macro's LEF and its Verilog view beside its GDS |
 | `make datasheet` | redraws `doc/figures/delay_vs_code.png` from the last sign-off run's logs |
 | `make tables` | rewrites the logic bench's delay tables and the Verilog view from the last sign-off run's model bench |
+| `make step-check` | each bench whose step was chosen by the accuracy check, at tt and slow, against the same decks at a 10 ps step, written to `doc/step_check.rst` |
 | `make model-mismatch` | the model's trimmed delay over 10,000 mismatch draws at slow, from 200 block mismatch samples |
 
 `make sim-BENCH` runs one bench at typical while designing (for example `make sim-code_sweep`).
-`.ci/run` from a fresh clone of this tree took 41.9 minutes on 8 cores (267 CPU minutes). The
-check of `delay_generator.toml` took 40.9 minutes of it (36.7 minutes of rows, 4.2 minutes of
-planted faults); set-up, the pytest tests, netlisting, the layout and the other seven
-configurations took about a minute together. An earlier run of these benches on another machine
-of this kind took 22.6 minutes (134 CPU minutes); the CPU time doubled with no change of bench, so
-the time depends much on the machine.
+`.ci/run` from a fresh clone with an empty HOME, on one machine of the `chip` kind with 8 cores,
+took 8.1 minutes and 46.2 CPU minutes (user plus system) at commit 3f3a33a, whose benches and
+configurations are this tree's, and 15.7 minutes and 94.0 CPU minutes for tree 7ef5b30 run right
+after it, a CPU ratio of 0.49. An earlier run of tree 7ef5b30 on the same machine took 17.6
+minutes and 102.2 CPU minutes. The same tree once took 41.9 minutes and 267 CPU minutes on another
+machine of this kind, so only a ratio taken on one machine means much. Of the 46 CPU minutes the
+rows of `delay_generator.toml` take about 45 (440 s of wall time), wake_settle alone about 19, and
+its planted logic fault, the other seven configurations, set-up and the tests about one together.
+
+The CPU went down by four means. Every changed step was chosen by `make step-check`, which
+compares each printed figure with the same deck at a 10 ps transient step or a 0.5 mV DC step
+(within 0.5 ps, or 0.1 % where that is larger) at tt and slow, and records both figures and the
+CPU time of each run in `doc/step_check.rst`. The DC sweeps of vtrip and of the inversion bench's
+static trip point run at 10 mV with the crossing interpolated, which took vtrip from 175 to 13
+CPU seconds a corner, and the jitter bench sweeps at 20 mV, then at 1 mV across the crossing. The delay decks stop the transient once OUT has
+risen, and the trim bench runs its two probes and its final delay in one ngspice session (alterparam
+and reset between them, which keep the run's mismatch sample). The mirror fault is caught by the
+mirror's own 32 operating points instead of the 32-code sweep at five corners. The check also found
+three steps too coarse, which are now finer (inversion at 10 ps, the code sweep at 15 ps, the train
+of the pulse train at 20 ps), and one bench, wake_settle, whose settle figure of the 8 to 24 write
+sits on its threshold at every step, so it keeps its 20 ps step
+(`doc/notes/wake_settle-knife_edge.rst`).
+
 The configurations are `delay_generator.toml` (every row of the locked limits and the project's rows, on the extracted macro), `delay_generator_macro.toml` and one per leaf (the drawn
 cell's DRC, LVS and own rows), and `crossings.toml` (each leaf's own bench at the crossings of the
 operating range, see `doc/crossings.rst`).
@@ -260,10 +291,11 @@ not fall with the code stops the procedure with an error.
 | `spice/wire_estimates.spice` | estimated wire loads of the top, inserted only into the copy that schematic runs simulate |
 | `layout/` | one Magic Tcl script per cell and one for the macro |
 | `benches/` | the sign-off benches (plain ngspice decks), `cells/` with each drawn cell's own bench, `blocks/`, the leaves' design benches, and `model/`, the model's block benches |
-| `delaygen/` | the trim procedure, the trim bench, the delay model and its bench, the mismatch model, the waveform and noise figures, and the flow report reader |
+| `delaygen/` | the trim procedure, the trim bench, the jitter bench, the delay model and its bench, the mismatch model, the waveform and noise figures, and the flow report reader |
+| `scripts/` | set-up, netlisting, Magic and logic wrappers, the layout picture, and the step check (`step_check.py`) |
 | `rtl/` | the trim search (`trim_search.sv`), and in `tb/` its testbench, reset test, behavioural macro model and the model's delay tables |
 | `flow/` | the stock OpenROAD flow's design configuration, constraints and run script for the trim search |
 | `views/` | the macro's behavioural Verilog view, generated from the model's typical table |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the Python code and the mirror map, and the planted fault patches |
-| `doc/` | the datasheet, the design review, the crossings, the figures with their generators, and a note for each design failure met |
+| `doc/` | the datasheet, the design review, the crossings, the step check's record, the figures with their generators, and a note for each design failure met |

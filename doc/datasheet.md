@@ -30,7 +30,16 @@ Every figure below names the run that made it and the netlist it ran on:
 The plot and the logic bench's delay tables were drawn from the logs of
 `signoff sim signoff/delay_generator.toml code_sweep model --out build/datasheet_run`, which runs
 the sign-off run's own code sweep and model benches again on the same extracted netlists, with
-`make datasheet tables SPEC=build/datasheet_run/spec`. Its figures equal the sign-off run's.
+`make datasheet tables SPEC=build/datasheet_run/spec`, on tree 7ef5b30, before the benches'
+steps were chosen by the step check (`doc/step_check.rst`). They were not drawn again, because the
+new steps move no code's delay in the sweep by more than 0.4 ps. The mismatch model's lines come
+from the same tree. Every table figure marked extracted, model or logic is from the sign-off run
+of this tree's `.ci/run`.
+
+The whole of CI (`.ci/run` from a fresh clone, every configuration with its planted faults) took
+8.1 minutes and 46.2 CPU minutes on a machine of the `chip` kind with 8 cores, at commit 3f3a33a,
+against 15.7 minutes and 94.0 CPU minutes for tree 7ef5b30 on the same machine right after it. The
+benches' steps were chosen by the step check, whose record is `doc/step_check.rst`.
 
 ## Pins
 
@@ -89,12 +98,12 @@ datasheet`).
 |---|---|---|---|---|---|---|
 | Delay at code 16, untrimmed (ns) | 5.27 | | | | | extracted |
 | Model delay at the trimmed code (ns) | 4.98 | 4.96 | 4.98 | 5.00 | 4.94 | model |
-| Transistors at that code (ns) | 5.01 | 5.02 | 5.01 | 5.02 | 4.98 | extracted |
-| Model error (%) | 0.55 | 1.08 | 0.63 | 0.48 | 0.79 | model against extracted |
+| Transistors at that code (ns) | 5.01 | 5.02 | 5.01 | 5.03 | 4.98 | extracted |
+| Model error (%) | 0.59 | 1.07 | 0.66 | 0.52 | 0.81 | model against extracted |
 | Model error without Q_iout (%) | -5.1 | -2.3 | -8.5 | -7.0 | -3.2 | model against extracted |
-| Smallest code step (ps) | 45.7 | 40.8 | 51.1 | 49.6 | 41.8 | extracted |
-| Largest step over the mean step | 1.61 | 1.60 | 1.62 | 1.61 | 1.60 | extracted |
-| Largest step as a share of the delay (%) | 1.80 | 1.60 | 1.89 | 1.82 | 1.77 | extracted |
+| Smallest code step (ps) | 45.7 | 40.7 | 51.4 | 49.9 | 41.8 | extracted |
+| Largest step over the mean step | 1.61 | 1.60 | 1.61 | 1.61 | 1.61 | extracted |
+| Largest step as a share of the delay (%) | 1.80 | 1.60 | 1.88 | 1.82 | 1.77 | extracted |
 
 The model's rows are at each corner's own supply and temperature, at the code that the production
 trim chose on the transistors there (20, 22, 25, 26 and 15). The model's parts at tt, code 20, are
@@ -109,7 +118,7 @@ range.
 | Figure | tt | slow | fast | sf | fs | Limit |
 |---|---|---|---|---|---|---|
 | Code chosen | 20 | 24 | 18 | 26 | 15 | |
-| Delay at that code, 1.8 V, 27 C (ns) | 5.01 | 5.00 | 4.98 | 5.02 | 4.98 | 4.9 to 5.1 |
+| Delay at that code, 1.8 V, 27 C (ns) | 5.01 | 5.00 | 4.98 | 5.03 | 4.98 | 4.9 to 5.1 |
 | Same code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.56 to 5.49 | 4.63 to 5.42 | 4.48 to 5.50 | 4.60 to 5.48 | 4.53 to 5.49 | 4.1 to 5.9 |
 
 All figures are extracted, from the trim bench of the sign-off run.
@@ -118,7 +127,7 @@ All figures are extracted, from the trim bench of the sign-off run.
 
 | Figure | Value | Source |
 |---|---|---|
-| 50 samples at slow, each trimmed there (ns) | 4.968 to 5.035 | extracted, sign-off run |
+| 50 samples at slow, each trimmed there (ns) | 4.966 to 5.033 | extracted, sign-off run |
 | Codes chosen for those samples | 20 to 25 | extracted, sign-off run |
 | Block spread, I(16) and V_trip (1 sigma) | 0.94 % and 4.5 mV | extracted leaves, 200 samples |
 | Untrimmed delay spread at code 16 (1 sigma) | 32 ps | model, mismatch |
@@ -136,20 +145,26 @@ the transistors' because the model reads 1.1 % low at slow.
 | Figure | tt | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
 | Supply current, 50 MHz trigger (uA) | 84.9 | | | | | extracted |
-| Delay spread over a 50 MHz train (ps) | 2.6 | | | | | extracted |
-| RMS jitter, estimate from .noise, jitter bench (ps) | 4.62 | 3.82 | 5.42 | 4.91 | 4.24 | extracted |
-| RMS jitter, estimate from .noise, model (ps) | 4.18 | 3.42 | 4.51 | 4.09 | 4.21 | model |
+| Delay spread over a 50 MHz train (ps) | 1.5 | | | | | extracted |
+| Code of the trim at 1.8 V, 27 C | 20 | 24 | 18 | 26 | 15 | extracted |
+| RMS jitter at that code, estimate from .noise, jitter bench (ps) | 4.34 | 3.42 | 5.26 | 4.24 | 4.31 | extracted |
+| RMS jitter at code 16, estimate from .noise, jitter bench (ps) | 4.62 | 3.82 | 5.42 | 4.91 | 4.24 | extracted |
+| RMS jitter at the model bench's trimmed code, estimate from .noise (ps) | 4.18 | 3.42 | 4.51 | 4.09 | 4.21 | model |
 | Wake-up after EN rises (ns) | 165 | 165 | 145 | 165 | 165 | extracted |
 | Settle after a TRIM write (ns) | 145 | 145 | 145 | 145 | 145 | extracted |
 | Shortest TRIG low time (ns) | 1.0 | 1.0 | 0.5 | 1.0 | 1.0 | extracted |
 | Output swing into 200 fF (% of VDD) | 100.0 | 100.0 | 99.99 | 100.0 | 100.0 | extracted |
 
 Both jitter figures are estimates from .noise, because ngspice has no periodic noise analysis and
-its devices are silent in transient. The jitter bench holds RAMP at the trip point and divides its
-integrated noise voltage by the slope there. The model integrates the mirror's output current noise
+its devices are silent in transient. The jitter bench first runs the production trim at 1.8 V and
+27 C, since that code is the one the macro runs at, and then estimates at that code and at code 16,
+at the corner's own supply and temperature. It holds RAMP at the trip point and divides its
+integrated noise voltage by the slope there. The model's figure is at the code that the model
+bench's own trim chose at the corner's own supply and temperature (20, 22, 25, 26 and 15), so at
+fast its code carries more current than the jitter bench's code 18. The model integrates the mirror's output current noise
 over the ramp time and adds the precharge's kT/C, sigma_t = sqrt(sigma_Q^2 / I^2 + (kT/C) / slope^2), and so
 leaves out the trip inverter's own noise. The stretch goal of 5 ps is missed at fast by the jitter
-bench. Wake-up, settle and the shortest low time are found on a grid (triggers every 20 ns, low
+bench, by 0.26 ps at the trimmed code. Wake-up, settle and the shortest low time are found on a grid (triggers every 20 ns, low
 phases of 3, 2, 1 and 0.5 ns).
 
 ## Using the trim
