@@ -21,16 +21,7 @@ CODE_PARAM = re.compile(r"^\.param code=(\d+)$", re.M)
 def split_deck(template, header, netlist, root, top_given, name):
     """The deck for a session at the header's condition, and the lines of its control block."""
     title, body = template.split("\n", 1)
-    body = body.replace("$ROOT", root)
-    control = trim_bench.CONTROL.search(body)
-    if not control:
-        raise ngspice.SimulationError(f"{name} must hold one .control block")
-    recipe = [line for line in control.group(1).splitlines() if line.strip() and not line.startswith("*")]
-    body = body[:control.start()] + body[control.end():]
-    if top_given:
-        body, count = trim_bench.TOP_INCLUDE.subn("", body)
-        if count != 1:
-            raise ngspice.SimulationError(f"{name} must include spice/delay_generator.spice exactly once")
+    body, recipe = trim_bench.session_body(body.replace("$ROOT", root), name, top_given)
     return "\n".join([title, header, f".include {netlist}", body]), recipe
 
 
@@ -63,9 +54,7 @@ class CodeSession:
         if setting:
             setting.append("reset")
         text = self.session.command(setting + lines + ["destroy all"])
-        temps = {float(value) for value in trim_bench.ANALYSIS_TEMP.findall(text)}
-        if temps != {self.temp}:
-            raise ngspice.SimulationError(f"{self.name}: ngspice ran at {sorted(temps)} C, not {self.temp} C")
+        trim_bench.check_temperature(text, self.temp, self.name)
         return text
 
 

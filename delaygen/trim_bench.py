@@ -30,22 +30,35 @@ def condition_header(header, vdd, temp):
     return "\n".join(kept + [f".temp {temp}", f".param vdd={vdd}"])
 
 
-def delay_deck(template, header, netlist, root, code, vdd, temp, top_given=False):
-    """The delay deck for a session, and the lines of its control block, which measure one delay."""
-    body = template.split("\n", 1)[1].replace("$ROOT", root)
-    body, count = re.subn(r"^\.param code=\S+$", f".param code={code}", body, flags=re.M)
-    if count != 1:
-        raise ngspice.SimulationError(f"{TEMPLATE} must hold exactly one '.param code=' line")
+def session_body(body, name, top_given):
+    """A deck body without its control block, for a session, and the lines of that block."""
     control = CONTROL.search(body)
     if not control:
-        raise ngspice.SimulationError(f"{TEMPLATE} must hold one .control block")
+        raise ngspice.SimulationError(f"{name} must hold one .control block")
     recipe = [line for line in control.group(1).splitlines() if line.strip() and not line.startswith("*")]
     body = body[:control.start()] + body[control.end():]
     # the macro from signoff replaces the plain top, whose leaves would have no top-level wiring
     if top_given:
         body, count = TOP_INCLUDE.subn("", body)
         if count != 1:
-            raise ngspice.SimulationError(f"{TEMPLATE} must include spice/delay_generator.spice exactly once")
+            raise ngspice.SimulationError(f"{name} must include spice/delay_generator.spice exactly once")
+    return body, recipe
+
+
+def check_temperature(text, temp, name):
+    """Fail unless every analysis in text ran at temp."""
+    temps = {float(value) for value in ANALYSIS_TEMP.findall(text)}
+    if temps != {float(temp)}:
+        raise ngspice.SimulationError(f"{name}: ngspice ran at {sorted(temps)} C, not {temp} C")
+
+
+def delay_deck(template, header, netlist, root, code, vdd, temp, top_given=False):
+    """The delay deck for a session, and the lines of its control block, which measure one delay."""
+    body = template.split("\n", 1)[1].replace("$ROOT", root)
+    body, count = re.subn(r"^\.param code=\S+$", f".param code={code}", body, flags=re.M)
+    if count != 1:
+        raise ngspice.SimulationError(f"{TEMPLATE} must hold exactly one '.param code=' line")
+    body, recipe = session_body(body, TEMPLATE, top_given)
     deck = "\n".join([f"* trim bench, from code {code} at {vdd} V and {temp} C",
                       condition_header(header, vdd, temp), f".include {netlist}", body])
     return deck, recipe
@@ -88,9 +101,7 @@ class DelaySession:
             # reset restores the deck's .temp, so the temperature follows it
             lines = [f"alterparam code={code}", f"alterparam vdd={vdd}", "reset", f"option temp={temp}"]
         text = self.session.command(lines + self.recipe + ["destroy all"])
-        temps = {float(value) for value in ANALYSIS_TEMP.findall(text)}
-        if temps != {float(temp)}:
-            raise ngspice.SimulationError(f"code {code} at {vdd} V: ngspice ran at {sorted(temps)} C, not {temp} C")
+        check_temperature(text, temp, f"code {code} at {vdd} V")
         return ngspice.read_figures(text, ["delay_ns"])["delay_ns"]
 
 
