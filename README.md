@@ -239,13 +239,15 @@ last line is `SIGNOFF PASS` is signed off. Today the run of `signoff/delay_gener
 
 `make sim-BENCH` runs one bench at typical while designing (for example `make sim-code_sweep`).
 `.ci/run` from a fresh clone with an empty HOME, on one machine of the `chip` kind with 8 cores,
-took 8.1 minutes and 46.2 CPU minutes (user plus system) at commit 3f3a33a, whose benches and
-configurations are this tree's, and 15.7 minutes and 94.0 CPU minutes for tree 7ef5b30 run right
-after it, a CPU ratio of 0.49. An earlier run of tree 7ef5b30 on the same machine took 17.6
-minutes and 102.2 CPU minutes. The same tree once took 41.9 minutes and 267 CPU minutes on another
-machine of this kind, so only a ratio taken on one machine means much. Of the 46 CPU minutes the
-rows of `delay_generator.toml` take about 45 (440 s of wall time), wake_settle alone about 19, and
-its planted logic fault, the other seven configurations, set-up and the tests about one together.
+took 8.4 minutes and 47.8 CPU minutes (user plus system) at commit d74e671, whose benches and
+configurations are this tree's, and 16.5 minutes and 100.0 CPU minutes for tree 7ef5b30 run right
+after it, a CPU ratio of 0.48. An earlier pair on the same machine, commit 3f3a33a with the same
+benches and then tree 7ef5b30, took 46.2 against 94.0 CPU minutes (0.49). Tree 7ef5b30 took 94.0
+to 102.2 CPU minutes in three runs on this machine, so the ratio moves by a few hundredths between
+pairs, and it once took 41.9 minutes and 267 CPU minutes on another machine of this kind, so only
+a ratio taken on one machine means much. Of the 47 CPU minutes the rows of `delay_generator.toml`
+take about 45 (440 s of wall time), wake_settle alone about 19, and its planted logic fault, the
+other seven configurations, set-up and the tests about one together.
 
 The CPU went down by four means. Every changed step was chosen by `make step-check`, which
 compares each printed figure with the same deck at a 10 ps transient step or a 0.5 mV DC step

@@ -37,8 +37,8 @@ from the same tree. Every table figure marked extracted, model or logic is from 
 of this tree's `.ci/run`.
 
 The whole of CI (`.ci/run` from a fresh clone, every configuration with its planted faults) took
-8.1 minutes and 46.2 CPU minutes on a machine of the `chip` kind with 8 cores, at commit 3f3a33a,
-against 15.7 minutes and 94.0 CPU minutes for tree 7ef5b30 on the same machine right after it. The
+8.4 minutes and 47.8 CPU minutes on a machine of the `chip` kind with 8 cores, at commit d74e671,
+against 16.5 minutes and 100.0 CPU minutes for tree 7ef5b30 on the same machine right after it. The
 benches' steps were chosen by the step check, whose record is `doc/step_check.rst`.
 
 ## Pins
