@@ -6,7 +6,7 @@ export DESIGN_NAME     = trim_search
 export DESIGN_NICKNAME = trim_search
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES      = $(PROJECT_DIR)/rtl/trim_search.sv
+export VERILOG_FILES      = $(PROJECT_DIR)/rtl/trim_sampler.sv $(PROJECT_DIR)/rtl/trim_search.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 

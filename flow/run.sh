@@ -43,8 +43,17 @@ foreach corner {slow fast} {
 # The sampler's numbers are physical delays for the logic testbench, so they are
 # taken without the 5 % derate.
 unset_timing_derate
-set sampler [get_pins early*/D]
+set sampler [get_pins sampler*/D]
 if {[llength \$sampler] != 1} { error "expected one sampler D pin, found [llength \$sampler]" }
+
+# benches/trim_loop.sp simulates the sampler as these kit cells at transistor level
+set flop [get_property [get_cells -of_objects \$sampler] ref_name]
+set clock_net [get_nets -of_objects [get_pins sampler*/CLK]]
+set clock_driver [get_property [get_cells -of_objects [get_pins -of_objects \$clock_net -filter "direction == output"]] ref_name]
+puts "sampler \$flop, clocked by \$clock_driver"
+if {\$flop ne "sky130_fd_sc_hd__dfrtp_1" || \$clock_driver ne "sky130_fd_sc_hd__clkbuf_8"} {
+    error "the sampler maps to \$flop behind \$clock_driver, not the cells of benches/trim_loop.sp"
+}
 set period [expr {[get_property [get_clocks clk] period] * 1e-9}]
 foreach corner {slow fast} {
     set ends [find_timing_paths -rise_from [get_ports out] -rise_to \$sampler -corner \$corner -path_delay max]

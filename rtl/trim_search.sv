@@ -3,6 +3,7 @@
 // samples the macro's OUT once. After each TRIM write the search skips SETTLE_CYCLES edges, then
 // one sample decides the bit under test: OUT already high means the delay is short, so the bit is
 // cleared. Five decisions, MSB first, land on the highest code whose delay still reaches the edge.
+// The last write settles for SETTLE_CYCLES more edges before done rises, so the macro is ready at done.
 module trim_search #(
     parameter int SETTLE_CYCLES = 10
 ) (
@@ -14,13 +15,14 @@ module trim_search #(
     output logic       done
 );
 
-    // one bit takes SETTLE_CYCLES + 2 triggers, so a whole search takes 5 * (SETTLE_CYCLES + 2)
+    // one bit takes SETTLE_CYCLES + 2 triggers and the last write SETTLE_CYCLES + 1 more
     localparam int COUNT_WIDTH = $clog2(SETTLE_CYCLES + 2);
 
     typedef enum logic [1:0] {
         IDLE,
         SETTLE,
-        DECIDE
+        DECIDE,
+        FINISH
     } state_t;
 
     state_t                 state;
@@ -28,11 +30,12 @@ module trim_search #(
     logic [2:0]             bit_index;
     logic                   early;
 
-    // sampling flip-flop
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) early <= 1'b0;
-        else        early <= out;
-    end
+    trim_sampler sampler (
+        .clk  (clk),
+        .rst_n(rst_n),
+        .d    (out),
+        .q    (early)
+    );
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -63,12 +66,20 @@ module trim_search #(
                     if (early) trim[bit_index] <= 1'b0;
                     count <= '0;
                     if (bit_index == 3'd0) begin
-                        state <= IDLE;
-                        done  <= 1'b1;
+                        state <= FINISH;
                     end else begin
                         trim[bit_index - 1'b1] <= 1'b1;
                         bit_index <= bit_index - 1'b1;
                         state     <= SETTLE;
+                    end
+                end
+
+                FINISH: begin
+                    if (count == COUNT_WIDTH'(SETTLE_CYCLES)) begin
+                        state <= IDLE;
+                        done  <= 1'b1;
+                    end else begin
+                        count <= count + 1'b1;
                     end
                 end
 

@@ -7,13 +7,13 @@ cd "$(dirname "$0")/.."
 case "${1:-}" in
     bench)
         top=logic_bench
-        sources=(rtl/trim_search.sv rtl/tb/macro_model.sv rtl/tb/logic_bench.sv)
+        sources=(rtl/trim_sampler.sv rtl/trim_search.sv rtl/tb/macro_model.sv rtl/tb/logic_bench.sv)
         arguments=(+tables=${2:-rtl/tb/delay_tables.csv})
         last=cases
         ;;
     reset)
         top=reset_test
-        sources=(rtl/trim_search.sv rtl/tb/reset_test.sv)
+        sources=(rtl/trim_sampler.sv rtl/trim_search.sv rtl/tb/reset_test.sv)
         arguments=()
         last=checks
         ;;

@@ -9,11 +9,11 @@ module logic_bench #(
 
     // Sampler paths at the slow and the fast library, from flow/run.sh on the routed trim_search
     // (OpenSTA on 6_final with SPEF, OUT rising, without the derate)
-    parameter real SLOW_T_INS_NS = 0.4493,
-    parameter real SLOW_T_DATA_NS = 0.3167,
-    parameter real SLOW_T_SU_NS = 0.1213,
-    parameter real FAST_T_INS_NS = 0.1660,
-    parameter real FAST_T_DATA_NS = 0.1016,
+    parameter real SLOW_T_INS_NS = 0.4453,
+    parameter real SLOW_T_DATA_NS = 0.3130,
+    parameter real SLOW_T_SU_NS = 0.1203,
+    parameter real FAST_T_INS_NS = 0.1650,
+    parameter real FAST_T_DATA_NS = 0.1005,
     parameter real FAST_T_SU_NS = 0.0327,
 
     parameter real LOW_NS = 4.9,
@@ -22,7 +22,7 @@ module logic_bench #(
     parameter int SPARE_EDGES = 3
 );
 
-    localparam int SEARCH_CYCLES = 5 * (SETTLE_CYCLES + 2);
+    localparam int SEARCH_CYCLES = 5 * (SETTLE_CYCLES + 2) + SETTLE_CYCLES + 1;
 
     logic       trig = 1'b0;
     logic       ref_clk = 1'b0;
@@ -45,6 +45,7 @@ module logic_bench #(
     int    unsettled = 0;
     real   landed_min = 1.0e9;
     real   landed_max = -1.0e9;
+    real   done_at = 0.0;
 
     macro_model model (
         .trig(trig),
@@ -83,6 +84,9 @@ module logic_bench #(
     always @(ref_clk) clk_flop <= #(t_ins) ref_clk;
     always @(out) out_at_d <= #(t_data) out;
     always @(out_at_d) out_setup <= #(t_su) out_at_d;
+
+    // done must find the last TRIM write settled
+    always @(posedge done) done_at = $realtime;
 
     // every decision must use a settled sample
     always @(negedge clk_flop)
@@ -156,6 +160,11 @@ module logic_bench #(
         if ($isunknown(trim) || found_ns < LOW_NS || found_ns > HIGH_NS) begin
             $display("FAIL %s: code %0d gives %.3f ns, outside %.1f to %.1f ns (expected code %0d, %.3f ns)",
                      name, trim, found_ns, LOW_NS, HIGH_NS, expected, expected_ns);
+            misses++;
+        end
+        if (done === 1'b1 && done_at - model.trim_time < model.SETTLE_NS) begin
+            $display("FAIL %s: done rose %.1f ns after the last TRIM write, before the macro settled", name,
+                     done_at - model.trim_time);
             misses++;
         end
         if (unsettled != 0) begin

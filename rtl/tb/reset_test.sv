@@ -8,7 +8,7 @@ module reset_test #(
     parameter int SPARE_EDGES = 4
 );
 
-    localparam int SEARCH_CYCLES = 5 * (SETTLE_CYCLES + 2);
+    localparam int SEARCH_CYCLES = 5 * (SETTLE_CYCLES + 2) + SETTLE_CYCLES + 1;
 
     logic       clk = 1'b0;
     logic       rst_n;
