@@ -77,7 +77,7 @@ sim-%: netlists layout
 	signoff sim $(CONFIG) $* --corner tt
 
 # every bench whose step was chosen by the check; trim builds its decks from benches/delay.sp
-STEP_CHECK_BENCHES = vtrip trim recovery inversion delay code_sweep pulse_train jitter
+STEP_CHECK_BENCHES = vtrip trim recovery inversion delay code_sweep pulse_train jitter trim_loop
 
 step-check: netlists layout
 	$(PYTHON) scripts/step_check.py --corners tt,slow --record doc/step_check.rst $(STEP_CHECK_BENCHES)

@@ -267,6 +267,43 @@ def settle_figures(steady, wake, writes, vdd):
     return figures
 
 
+def pin_code(time, pins, at, vdd):
+    """The code on the TRIM pins (MSB first) at time `at`; every pin must sit within 10 % of a rail."""
+    code = 0
+    for pin in pins:
+        level = float(numpy.interp(at, time, pin)) / vdd
+        if 0.1 < level < 0.9:
+            raise WaveformError(f"a TRIM pin sits at {level:.0%} of VDD at {at * 1e9:.3f} ns")
+        code = 2 * code + (level >= 0.9)
+    return code
+
+
+def loop_figures(time, trig, out, start, done, pins, vdd, after=3):
+    """Code, delay and trigger count of a trim search closed on the macro.
+
+    triggers counts the TRIG rises from start's rise up to done's, and the delay is that of
+    the `after`-th trigger after done. The TRIM pins (MSB first) must hold one code at every
+    trigger after done up to that one.
+    """
+    half = vdd / 2
+    begun = crossings(time, start, half)
+    ended = crossings(time, done, half)
+    if len(begun) != 1 or len(ended) != 1:
+        raise WaveformError(f"start rose {len(begun)} and done {len(ended)} times, expected once each")
+    if ended[0] <= begun[0]:
+        raise WaveformError("done rose before start")
+    triggers = trigger_delays(time, trig, out, vdd)
+    counted = sum(1 for rise, _, _ in triggers if begun[0] < rise < ended[0])
+    later = [(rise, delay) for rise, _, delay in triggers if rise > ended[0]][:after]
+    if len(later) < after:
+        raise WaveformError(f"{len(later)} triggers after done, expected {after}")
+    if later[-1][1] is None:
+        raise WaveformError("the measured trigger after done gave no output edge")
+    codes = {pin_code(time, pins, rise, vdd) for rise, _ in later}
+    if len(codes) != 1:
+        raise WaveformError(f"the TRIM pins changed after done: codes {sorted(codes)}")
+    return {"code": codes.pop(), "delay_ns": later[-1][1] * 1e9, "triggers": counted}
+
 SWEEP_LINE = re.compile(r"^code_delay\s+(\S+)\s+(\S+)\s*$")
 CURRENT_LINE = re.compile(r"^code_current\s+(\S+)\s+(\S+)\s*$")
 MARGIN_LINE = re.compile(r"^margin_mv_code(\S+)\s*=\s*(\S+)\s*$")

@@ -17,7 +17,8 @@ REFERENCE_TRAN = "10p"
 REFERENCE_DC = "0.5m"
 
 # command benches that build their decks from plain decks, with spaces between them
-COMMAND_DECKS = {"trim": "benches/delay.sp", "jitter": "benches/jitter.sp benches/jitter_noise.sp"}
+COMMAND_DECKS = {"trim": "benches/delay.sp", "jitter": "benches/jitter.sp benches/jitter_noise.sp",
+                 "trim_loop": "benches/trim_loop.sp benches/delay.sp"}
 
 TRAN = re.compile(r"(?im)^([ \t]*\.?tran[ \t]+)(\S+)")
 DC = re.compile(r"(?im)^([ \t]*\.?dc[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)")
@@ -33,7 +34,7 @@ RELATIVE = 1e-3
 TIME_UNITS = {"ns": 1e-9, "ps": 1e-12, "us": 1e-6}
 # the decks' own transient measures, which ngspice prints in seconds
 SECONDS = {"td", "t_start", "t_stop", "t_cross", "t_dis"}
-COUNTS = {"code", "pulse_errors"}
+COUNTS = {"code", "pulse_errors", "triggers", "python_code", "code_difference"}
 # A figure that sits near zero by construction is judged against 0.1 % of the
 # larger of the figures it is made from, because 0.1 % of itself is below the
 # resolution of either part. TRIP parked near VSS is judged against its swing,
