@@ -52,7 +52,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * done rises at 1447 ns, and the third trigger after it at 1502 ns
-tran 100p 1.51u
+tran 30p 1.51u
 wrdata trim_loop.dat v(trig) v(out) v(start) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
 .endc
 .end
