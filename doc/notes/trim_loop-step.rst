@@ -7,16 +7,18 @@ seconds a corner and had read the tt delay within 2 ps of a 10 ps run. The step 
 outside its tolerance of 5 ps, while the codes and the trigger count agreed. The slow corner's
 delay falls steadily as the step grows, more than tt's does.
 
-Runs of the same slow deck, by hand, at other steps:
+The slow deck of that check, run again by hand at other steps, with the user CPU seconds of the
+ngspice run alone (the 10 ps and 100 ps figures are the step check's, whose CPU times cover the
+whole bench, 664 s and 162 s):
 
 ========================= ============ ============
 Step and options          Delay (ns)   CPU (s)
 ========================= ============ ============
-10 ps                     5.0165       650
+10 ps                     5.0165
 20 ps                     5.0137       203
 30 ps                     5.0120       143
 50 ps                     5.0091       102
-100 ps                    4.9913       90
+100 ps                    4.9913
 100 ps, reltol 1e-4       5.0119       121
 200 ps, reltol 1e-4       5.0117       107
 100 ps, gear              4.9926       96

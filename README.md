@@ -107,8 +107,14 @@ topic.
 | Trim search testbench failures, 90 cases | 0 | logic | 0 | | | | |
 | Unknown outputs after reset, 438 checks | 0 | logic | 0 | | | | |
 | Route violations of the trim search | 0 | flow | 0 | | | | |
-| Worst setup slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 13.35 | | | | |
-| Worst hold slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 0.277 | | | | |
+| Worst setup slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 13.78 | | | | |
+| Worst hold slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 0.299 | | | | |
+| Code found by the trim search closed on the macro, own supply and temperature | | extracted | 20 | 22 | 25 | 26 | 15 |
+| Code of the Python procedure, same netlist and condition | | extracted | 20 | 22 | 25 | 26 | 15 |
+| Difference of those codes, project row | 1 or less | extracted | 0 | 0 | 0 | 0 | 0 |
+| Delay of the third trigger after done, at the code found (ns), project row | 4.9 to 5.1 | extracted | 5.01 | 4.99 | 5.01 | 5.02 | 4.98 |
+| Delay at the Python procedure's code (ns) | | extracted | 5.01 | 5.02 | 5.01 | 5.03 | 4.98 |
+| Triggers from start to done | | extracted | 72 | 72 | 72 | 72 | 72 |
 | Held-phase current above the rest current (uA), project row | 5 or less | schematic | 0.00 | 0.00 | -1.24 | 0.00 | -0.01 |
 | | | extracted | 0.00 | 0.00 | -1.26 | 0.01 | -0.01 |
 | Shortest TRIG low time, codes 0 and 31 (ns), project row | 1 or less | schematic | 0.5 | 1.0 | 0.5 | 0.5 | 0.5 |
@@ -170,13 +176,38 @@ delay. `make model-mismatch` runs the mismatch model at slow.
 ## Trim search logic
 
 `rtl/trim_search.sv` searches TRIM from the MSB down, one decision per trigger, clocked by the
-tester's reference edge 4.945 ns after TRIG. `rtl/tb/logic_bench.sv` runs it against a behavioural
-model of the macro built from the model's delay tables of every corner, with mismatch offsets and
-with the sampler delays that the flow reports at slow and fast, and checks the code found and the
-final delay. `rtl/tb/reset_test.sv` checks that no output is unknown after reset. `flow/run.sh` takes
-the design through the stock OpenROAD flow on sky130hd and reports the route violations and the
-derated slacks at slow and fast. The out port's hold check is cut in the constraints, because OUT's
-edge moves against the clock by design (`doc/notes/trim_search-sampler_hold_pad.rst`).
+tester's reference edge 4.945 ns after TRIG. The flip-flop that samples OUT is a module of its own,
+`rtl/trim_sampler.sv`. After the last decision the search waits ten more triggers before done rises,
+so that the last TRIM write has settled by then (`doc/notes/trim_search-done_before_settle.rst`).
+`rtl/tb/logic_bench.sv` runs it against a behavioural model of the macro built from the model's delay
+tables of every corner, with mismatch offsets and with the sampler delays that the flow reports at
+slow and fast, and checks the code found, the final delay and that done comes at least 200 ns after
+the last write. `rtl/tb/reset_test.sv` checks that no output is unknown after reset. `flow/run.sh`
+takes the design through the stock OpenROAD flow on sky130hd and reports the route violations and
+the derated slacks at slow and fast. The out port's hold check is cut in the constraints, because
+OUT's edge moves against the clock by design (`doc/notes/trim_search-sampler_hold_pad.rst`).
+
+The `trim_loop` bench closes the search on the drawn macro at every corner, at the corner's own
+supply and temperature. The state machine runs in Icarus inside ngspice (`d_cosim`), with
+`benches/trim_loop_sampler.sv` in the sampler's place. The sampler is the cell that the flow maps it
+to, the kit's `sky130_fd_sc_hd__dfrtp_1`, clocked through `sky130_fd_sc_hd__clkbuf_8`, the buffer
+that drives its clock in the routed netlist. `flow/run.sh` fails if the routed netlist maps them to
+other cells. Both cells are extracted from the kit's own layouts in each run folder
+(`benches/trim_loop_cells.tcl`, capacitance only), because the kit's SPICE netlists carry no
+junction areas. D comes straight from OUT with its 200 fF, the tester's TRIG, reference edge, reset
+and start come through 1 kOhm with 100 ps edges, and the bridges into and out of Icarus take 1 ps.
+TRIM leaves the state machine with 100 ps edges into the fixture's 10 kOhm pins. Three triggers
+after done the bench measures the delay, and it runs the Python procedure on the same netlist and
+condition beside it. The routed netlist also puts a `clkdlybuf4s15_1` input buffer ahead of D and
+a second `clkbuf_8` ahead of the clock; the bench leaves both out, since the sampler is meant to
+sit next to OUT.
+
+The rows' codes above are those of each corner's own supply and temperature, so slow and fast trim
+at 1.62 V, -40 C and 1.98 V, 85 C, and differ from the codes of the production trim at 1.8 V and
+27 C. The search lands on the highest code whose delay still reaches the sampler after the edge,
+and the Python procedure on the code nearest 5.0 ns, yet at every corner both found the same
+code. The loop's delays sit 3 to 24 ps below the Python procedure's at the same code, because the
+loop's macro runs at 50 MHz while the procedure's delay is the first trigger from rest.
 
 ## Planted faults
 
