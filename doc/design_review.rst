@@ -160,7 +160,10 @@ estimates of the layout, model and logic plans.
        setup and insertion delays that the flow reports.
      - ``logic_bench`` (90 cases: every corner's model table, the slow and fast samplers of the
        routed trim search, gain and shift offsets), row ``logic_bench``, 0 failures. With the
-       reference edge 4.945 ns after TRIG the search lands between 4.959 and 5.044 ns.
+       reference edge 4.945 ns after TRIG the search lands between 4.959 and 5.044 ns. On the
+       transistors, ``trim_loop`` (the kit's flip-flop and clock buffer, the extracted macro)
+       lands between 4.978 and 5.022 ns at the five corners, rows ``trim_loop_delay`` and
+       ``trim_loop_code``.
 
 Checked in that reading and found sound: the re-precharge of H1 (DIS falls one stage after TRIP
 and PRE_B two stages later, so precharge and discharge never overlap), the IREF n-well, the area
@@ -196,8 +199,11 @@ extraction and the kit's standard cells (Q1 to Q3).
      - the on-chip trim is unproven on the macro
      - Run the state machine in Icarus inside ngspice, with the kit's flip-flop and clock buffer
        at transistor level and the flat extraction, at each corner's own supply and temperature.
-     - Nothing yet. Today only ``logic_bench`` (model tables, flow sampler delays) covers the
-       search.
+     - ``trim_loop`` bench at every corner, rows ``trim_loop_delay`` (third trigger after done,
+       4.978 to 5.022 ns) and ``trim_loop_code`` (the same code as the Python procedure at every
+       corner). Its first run found done rising before the last write had settled, up to 5.14 ns
+       on the first triggers at sf, so the search now waits before done
+       (``doc/notes/trim_search-done_before_settle.rst``).
    * - H6
      - CI took 41.9 minutes (267 CPU minutes) on one machine of this kind and 17.9 minutes on
        another. Every transient ran at a 20 ps step by habit, the DC sweeps at 0.5 to 1 mV solved

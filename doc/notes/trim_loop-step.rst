@@ -25,5 +25,6 @@ Step and options          Delay (ns)   CPU (s)
 ========================= ============ ============
 
 The bench now runs at 30 ps, the step of the trim bench, whose deck gives the Python procedure's
-delay beside the loop's, and the coarsest step that holds the check at tt and slow
-(``doc/step_check.rst``).
+delay beside the loop's, and the coarsest step that holds the check at tt and slow. Through
+``signoff sim`` in the step check the 30 ps run reads 5.0136 ns at slow, 2.9 ps short of the
+10 ps run, and 5.0105 ns at tt, 0.4 ps short (``doc/step_check.rst``).

@@ -105,14 +105,14 @@ topic.
 | Model against transistors at that code (%) | 3 or less | model | 0.59 | 1.07 | 0.66 | 0.52 | 0.81 |
 | The same without Q_iout (%), for P1 | | model | -5.1 | -2.3 | -8.5 | -7.0 | -3.2 |
 | Trim search testbench failures, 90 cases | 0 | logic | 0 | | | | |
-| Unknown outputs after reset, 438 checks | 0 | logic | 0 | | | | |
+| Unknown outputs after reset, 504 checks | 0 | logic | 0 | | | | |
 | Route violations of the trim search | 0 | flow | 0 | | | | |
 | Worst setup slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 13.78 | | | | |
 | Worst hold slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 0.299 | | | | |
 | Code found by the trim search closed on the macro, own supply and temperature | | extracted | 20 | 22 | 25 | 26 | 15 |
 | Code of the Python procedure, same netlist and condition | | extracted | 20 | 22 | 25 | 26 | 15 |
 | Difference of those codes, project row | 1 or less | extracted | 0 | 0 | 0 | 0 | 0 |
-| Delay of the third trigger after done, at the code found (ns), project row | 4.9 to 5.1 | extracted | 5.01 | 4.99 | 5.01 | 5.02 | 4.98 |
+| Delay of the third trigger after done, at the code found (ns), project row | 4.9 to 5.1 | extracted | 5.01 | 5.01 | 5.01 | 5.02 | 4.98 |
 | Delay at the Python procedure's code (ns) | | extracted | 5.01 | 5.02 | 5.01 | 5.03 | 4.98 |
 | Triggers from start to done | | extracted | 72 | 72 | 72 | 72 | 72 |
 | Held-phase current above the rest current (uA), project row | 5 or less | schematic | 0.00 | 0.00 | -1.24 | 0.00 | -0.01 |
@@ -199,15 +199,17 @@ and start come through 1 kOhm with 100 ps edges, and the bridges into and out of
 TRIM leaves the state machine with 100 ps edges into the fixture's 10 kOhm pins. Three triggers
 after done the bench measures the delay, and it runs the Python procedure on the same netlist and
 condition beside it. The routed netlist also puts a `clkdlybuf4s15_1` input buffer ahead of D and
-a second `clkbuf_8` ahead of the clock; the bench leaves both out, since the sampler is meant to
-sit next to OUT.
+a second `clkbuf_8` ahead of the clock. The bench leaves both out, because the sampler is meant
+to sit next to OUT.
 
-The rows' codes above are those of each corner's own supply and temperature, so slow and fast trim
-at 1.62 V, -40 C and 1.98 V, 85 C, and differ from the codes of the production trim at 1.8 V and
-27 C. The search lands on the highest code whose delay still reaches the sampler after the edge,
-and the Python procedure on the code nearest 5.0 ns, yet at every corner both found the same
-code. The loop's delays sit 3 to 24 ps below the Python procedure's at the same code, because the
-loop's macro runs at 50 MHz while the procedure's delay is the first trigger from rest.
+The loop's codes in the results are those of each corner's own supply and temperature, so slow
+and fast trim at 1.62 V, -40 C and 1.98 V, 85 C, and their codes differ from those of the
+production trim at 1.8 V and 27 C. The search lands on the highest code whose delay still reaches
+the sampler after the edge, and the Python procedure on the code nearest 5.0 ns, yet both found
+the same code at every corner. At that code the loop's delay lies 1.4 to 4.4 ps below the Python
+procedure's, which is the first trigger from rest at a static code. The bench runs at the trim
+bench's step of 30 ps, because 100 ps read the slow delay 25 ps short
+(`doc/notes/trim_loop-step.rst`).
 
 ## Planted faults
 
@@ -224,6 +226,11 @@ fails `step_ratio` of the code sweep, a bench sixty times longer.
 | `ramp_via_missing.patch` | via2 from RAMP to the trip inverter's pad left out of the macro | LVS of the macro | caught |
 | `mirror_unit_wrong_bit.patch` | one base unit of the mirror map typed as a TRIM3 unit, which moves the model's I(code) | row `current_step_ratio` of mirror_trim, 1.94 at tt, slow and fast | caught |
 | `trim_search_lsb_skipped.patch` | the search stops after bit 1 | row `logic_bench`, 42 failures | caught |
+
+The logic fault was also run once through the `trim_loop` bench at tt, outside CI. The search then
+found code 20, the code it finds without the fault, because the boundary code at tt is even. Done
+came after 60 triggers instead of 72, and both loop rows held (5.011 ns, code difference 0). The
+fault stays aimed at `logic_bench`, whose cases with odd boundary codes catch it.
 
 ## Layout
 
@@ -323,10 +330,10 @@ not fall with the code stops the procedure with an error.
 | `spice/delay_generator.spice` | the hand-written top level, as LVS reads it |
 | `spice/wire_estimates.spice` | estimated wire loads of the top, inserted only into the copy that schematic runs simulate |
 | `layout/` | one Magic Tcl script per cell and one for the macro |
-| `benches/` | the sign-off benches (plain ngspice decks), `cells/` with each drawn cell's own bench, `blocks/`, the leaves' design benches, and `model/`, the model's block benches |
-| `delaygen/` | the trim procedure, the trim bench, the jitter bench, the delay model and its bench, the mismatch model, the waveform and noise figures, and the flow report reader |
+| `benches/` | the sign-off benches (plain ngspice decks, and for the trim loop its sampler stand-in and the kit cells' extraction script), `cells/` with each drawn cell's own bench, `blocks/`, the leaves' design benches, and `model/`, the model's block benches |
+| `delaygen/` | the trim procedure, the trim bench, the trim loop bench, the jitter bench, the delay model and its bench, the mismatch model, the waveform and noise figures, and the flow report reader |
 | `scripts/` | set-up, netlisting, Magic and logic wrappers, the layout picture, and the step check (`step_check.py`) |
-| `rtl/` | the trim search (`trim_search.sv`), and in `tb/` its testbench, reset test, behavioural macro model and the model's delay tables |
+| `rtl/` | the trim search (`trim_search.sv`) and its sampling flip-flop (`trim_sampler.sv`), and in `tb/` its testbench, reset test, behavioural macro model and the model's delay tables |
 | `flow/` | the stock OpenROAD flow's design configuration, constraints and run script for the trim search |
 | `views/` | the macro's behavioural Verilog view, generated from the model's typical table |
 | `signoff/` | the configurations, the locked limits and the pending list |

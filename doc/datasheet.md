@@ -179,14 +179,40 @@ python3 -m delaygen.trim 5.893 4.783
 code = 20
 ```
 
+### Trimming on chip
+
 The on-chip alternative is the trim search `rtl/trim_search.sv`, clocked by a reference edge that
-the tester places 4.945 ns after each TRIG rise, one trigger every 20 ns. After start it decides
-one bit per trigger, MSB first. Each decision takes the trigger that begins 215 ns after its TRIM
-write, so that the delay has settled, and done rises after 60 triggers. It lands on the highest code whose delay still
+the tester places 4.945 ns after each TRIG rise, one trigger every 20 ns. A flip-flop samples OUT
+at that edge. OUT already high means the delay is short, so the bit under test is cleared. After
+start the search decides one bit per trigger, MSB first. Each decision takes the trigger that
+begins 215 ns after its TRIM write, so that the delay has settled. After the last decision it waits
+ten triggers more, so done rises 220 ns after the last write and 71 reference edges after start,
+and the macro is ready to use when done rises. It lands on the highest code whose delay still
 reaches the sampling flip-flop after the edge, so it can sit up to one step (60 to 75 ps) above
 that threshold, where the Python procedure picks the nearer code. The reference edge is placed
 before 5.0 ns because the flop's clock insertion delay less its setup time and the data path from
-OUT puts its threshold 11 to 32 ps after the edge at the slow and fast libraries.
+OUT puts its threshold 11 to 32 ps after the edge at the slow and fast libraries of the routed
+search.
+
+The flow maps the sampler to the kit's `sky130_fd_sc_hd__dfrtp_1`, clocked through
+`sky130_fd_sc_hd__clkbuf_8`. The `trim_loop` bench runs the whole loop on the drawn macro at each
+corner's own supply and temperature: the search's state machine in Icarus inside ngspice, that
+flip-flop and clock buffer at transistor level with D straight from OUT, and the tester's TRIG,
+reference edge, reset and start through 1 kOhm with 100 ps edges. It measures the third trigger
+after done, and runs the Python procedure on the same netlist and condition beside it.
+
+| Trim loop figure | tt | slow | fast | sf | fs | Netlist |
+|---|---|---|---|---|---|---|
+| Code found by the search | 20 | 22 | 25 | 26 | 15 | extracted |
+| Code of the Python procedure | 20 | 22 | 25 | 26 | 15 | extracted |
+| Delay of the third trigger after done (ns) | 5.01 | 5.01 | 5.01 | 5.02 | 4.98 | extracted |
+| Delay at the Python procedure's code (ns) | 5.01 | 5.02 | 5.01 | 5.03 | 4.98 | extracted |
+| Triggers from start to done | 72 | 72 | 72 | 72 | 72 | extracted |
+
+Slow and fast here trim at 1.62 V, -40 C and 1.98 V, 85 C, so their codes differ from those of the
+production trim at 1.8 V and 27 C in the Trim section. The search's code, and so the delay it
+leaves, is that of the condition at which it runs. The trigger count includes the trigger on whose
+reference edge start is taken.
 
 | Logic figure | Value | Run |
 |---|---|---|
@@ -194,12 +220,13 @@ OUT puts its threshold 11 to 32 ps after the edge at the slow and fast libraries
 | Delay landed over those cases (ns) | 4.959 to 5.044 | logic_bench |
 | Code found at zero offset, slow and fast sampler (tt, slow, fast, sf, fs) | 20 20, 22 21, 25 25, 26 26, 14 14 | logic_bench |
 | Python procedure's code on the same tables | 20, 21, 25, 26, 14 | model tables |
-| Unknown outputs after reset | 0 of 438 checks | logic_reset |
+| Unknown outputs after reset | 0 of 504 checks | logic_reset |
 | Route violations | 0 | flow |
-| Worst setup and hold slack, slow and fast, 5 % derate (ns) | 13.35 and 0.277 | flow |
-| Die, core utilisation | 50.4 x 50.4 um, 49 % | flow |
+| Worst setup and hold slack, slow and fast, 5 % derate (ns) | 13.78 and 0.299 | flow |
+| Die, core utilisation | 50.0 x 50.0 um, 50 % | flow |
 
 The testbench runs the search against a behavioural model of the macro whose delay against code is
 the model's table at each corner (`rtl/tb/delay_tables.csv`), with gain offsets of 0 and ±2 % and
 shifts of 0 and ±30 ps, and with the sampler's setup, clock insertion and data delays that the flow
-reports for the routed trim search at the slow and fast libraries.
+reports for the routed trim search at the slow and fast libraries. A case also fails where done
+rises less than 200 ns after the last TRIM write.
