@@ -1,7 +1,7 @@
 * trim_loop: the trim search in Icarus, sampling OUT through the kit's flip-flop, closed on the macro
 .include $ROOT/spice/delay_generator.spice
 
-* tester's timing; the search starts at the edge after 14 ns and ends 71 edges later
+* tester's timing, with the search started at the edge after 14 ns and done 71 edges later
 .param period=20n first=2n t_ref=4.945n
 .param reset_end=12n start_from=14n start_to=34n
 
@@ -27,8 +27,9 @@ RSTART start_src start 1k
 XCLOCK ref 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_8
 XSAMPLER clk out rst_n 0 0 vdd vdd early sky130_fd_sc_hd__dfrtp_1
 
-* state machine in Icarus, clocked like the sampler; every bridge at 1 ps, since XSPICE's
-* default of 1 ns would move the sampling edge by a fifth of the delay
+* state machine in Icarus, clocked like the sampler
+* Every bridge takes 1 ps, since XSPICE's default of 1 ns would move the sampling edge by a fifth
+* of the delay.
 AIN [clk rst_n start early] [clk_d rst_n_d start_d early_d] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 ASEARCH [clk_d rst_n_d start_d early_d] [trim4_d trim3_d trim2_d trim1_d trim0_d done_d] search

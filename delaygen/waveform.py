@@ -304,6 +304,7 @@ def loop_figures(time, trig, out, start, done, pins, vdd, after=3):
         raise WaveformError(f"the TRIM pins changed after done: codes {sorted(codes)}")
     return {"code": codes.pop(), "delay_ns": later[-1][1] * 1e9, "triggers": counted}
 
+
 SWEEP_LINE = re.compile(r"^code_delay\s+(\S+)\s+(\S+)\s*$")
 CURRENT_LINE = re.compile(r"^code_current\s+(\S+)\s+(\S+)\s*$")
 MARGIN_LINE = re.compile(r"^margin_mv_code(\S+)\s*=\s*(\S+)\s*$")
