@@ -217,7 +217,8 @@ extraction and the kit's standard cells (Q1 to Q3).
        changed, and the CPU time of ``.ci/run`` against the tree before the change, both run on
        one machine (README). The check also showed three habitual steps too coarse (inversion,
        code sweep, pulse train), now finer, and one figure of ``wake_settle`` that no step holds
-       (``doc/notes/wake_settle-knife_edge.rst``).
+       (``doc/notes/wake_settle-knife_edge.rst``). With the trim loop added the ratio is 0.63,
+       above the half that was aimed at, since ``trim_loop`` takes about 26 CPU minutes (README).
    * - H7
      - The jitter bench estimated at code 16, while the macro runs at the code that its trim
        chose. At fast that code carries about 15 % more current, and the model gave 4.5 ps there

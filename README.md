@@ -277,15 +277,18 @@ last line is `SIGNOFF PASS` is signed off. Today the run of `signoff/delay_gener
 
 `make sim-BENCH` runs one bench at typical while designing (for example `make sim-code_sweep`).
 `.ci/run` from a fresh clone with an empty HOME, on one machine of the `chip` kind with 8 cores,
-took 8.4 minutes and 47.8 CPU minutes (user plus system) at commit d74e671, whose benches and
-configurations are this tree's, and 16.5 minutes and 100.0 CPU minutes for tree 7ef5b30 run right
-after it, a CPU ratio of 0.48. An earlier pair on the same machine, commit 3f3a33a with the same
-benches and then tree 7ef5b30, took 46.2 against 94.0 CPU minutes (0.49). Tree 7ef5b30 took 94.0
-to 102.2 CPU minutes in three runs on this machine, so the ratio moves by a few hundredths between
-pairs, and it once took 41.9 minutes and 267 CPU minutes on another machine of this kind, so only
-a ratio taken on one machine means much. Of the 47 CPU minutes the rows of `delay_generator.toml`
-take about 45 (440 s of wall time), wake_settle alone about 19, and its planted logic fault, the
-other seven configurations, set-up and the tests about one together.
+took 13.8 minutes and 77.8 CPU minutes (user plus system) at commit 9535b91. Right after it on
+the same machine, the tree before the trim loop (c5eb1ee, whose benches are those of d74e671) took
+10.7 minutes and 61.1 CPU minutes, and tree 7ef5b30, from before the steps were chosen by the step
+check, 20.4 minutes and 124.0 CPU minutes. Against 7ef5b30 the CPU ratio is 0.63 with the trim
+loop and 0.49 without it, so the aim of half the CPU of 7ef5b30 with the trim loop added is
+missed. The `trim_loop` bench took 25.9 CPU minutes for its five corners when run alone
+(`signoff sim signoff/delay_generator.toml trim_loop`, 5.4 minutes), because each corner runs
+1.51 us of the flat macro at a 30 ps step beside the Python procedure
+(`doc/notes/trim_loop-step.rst`). In the CI run the rows of `delay_generator.toml` took 738 s of
+wall time, and wake_settle and trim_loop the largest shares, about 24 and 20 minutes of run time.
+The earlier session's machine of the same kind ran d74e671 in 8.4 minutes and 47.8 CPU minutes
+and 7ef5b30 in 100.0 CPU minutes (0.48), so CPU minutes compare only between runs on one machine.
 
 The CPU went down by four means. Every changed step was chosen by `make step-check`, which
 compares each printed figure with the same deck at a 10 ps transient step or a 0.5 mV DC step

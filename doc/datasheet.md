@@ -37,9 +37,10 @@ from the same tree. Every table figure marked extracted, model or logic is from 
 of this tree's `.ci/run`.
 
 The whole of CI (`.ci/run` from a fresh clone, every configuration with its planted faults) took
-8.4 minutes and 47.8 CPU minutes on a machine of the `chip` kind with 8 cores, at commit d74e671,
-against 16.5 minutes and 100.0 CPU minutes for tree 7ef5b30 on the same machine right after it. The
-benches' steps were chosen by the step check, whose record is `doc/step_check.rst`.
+13.8 minutes and 77.8 CPU minutes on a machine of the `chip` kind with 8 cores, at commit 9535b91,
+against 10.7 minutes and 61.1 CPU minutes for the tree before the trim loop (c5eb1ee) and 20.4
+minutes and 124.0 CPU minutes for tree 7ef5b30 on the same machine right after it. The benches'
+steps were chosen by the step check, whose record is `doc/step_check.rst`.
 
 ## Pins
 
