@@ -4,8 +4,12 @@
 .param en_at=0 write_at=1 code_from=code
 .func trimbit(c, k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 
+* VDD steps by droop and the macro's VSS by ground at droop_at, with 100 ps edges; the defaults hold both
+.param droop=0 ground=0 droop_at=1
+
 * supply and reference
-VDD vdd 0 {vdd}
+VDD vdd 0 pwl(0 {vdd} {droop_at} {vdd} {droop_at+100p} {vdd+droop})
+VSS vss 0 pwl(0 0 {droop_at} 0 {droop_at+100p} {ground})
 IREF 0 iref 10u
 RIREF iref 0 5meg
 CIREF iref 0 0.5p
@@ -28,4 +32,4 @@ RTRIM0 trim0_src trim0 10k
 RTRIG trig_src trig 1k
 COUT out 0 200f
 
-XDUT trig en trim4 trim3 trim2 trim1 trim0 iref out vdd 0 delay_generator
+XDUT trig en trim4 trim3 trim2 trim1 trim0 iref out vdd vss delay_generator

@@ -12,7 +12,7 @@ XVLOAD vdd vdd vtrip_out vload_pre_b vload_dis vload_dis_b vload_latched vdd 0 t
 * bench copy of the ramp MOSCAP at its drawn size, biased at the lowest ramp of
 * each run, because a flat extraction renumbers the macro's own devices
 VCAP capgate 0 0
-XCAP 0 capgate 0 0 sky130_fd_pr__nfet_01v8 L=3.8 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+XCAP 0 capgate 0 0 sky130_fd_pr__nfet_01v8 L=3.8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
 .save v(trig) v(vdd) v(xdut.ramp) v(xdut.dis) v(vtrip_out) @m.xcap.msky130_fd_pr__nfet_01v8[vth]
 .control

@@ -305,6 +305,66 @@ def loop_figures(time, trig, out, start, done, pins, vdd, after=3):
     return {"code": codes.pop(), "delay_ns": later[-1][1] * 1e9, "triggers": counted}
 
 
+DROOP_RECORDS = ("clean", "vdd_dip", "vdd_rise", "vss_rise", "vss_dip")
+
+
+def rail_delay_edges(time, trig, out, supply, ground, vdd):
+    """TRIG's crossing of half the nominal supply, and OUT's next crossing of the middle of the macro's own rails."""
+    starts = crossings(time, trig, vdd / 2)
+    if len(starts) != 1:
+        raise WaveformError(f"found {len(starts)} trigger edges, expected one")
+    edges = crossings(time, out - (supply + ground) / 2, 0.0)
+    edges = edges[edges > starts[0]]
+    if len(edges) == 0:
+        raise WaveformError("the trigger gave no output edge")
+    return float(starts[0]), float(edges[0])
+
+
+def droop_figures(records, vdd, step=0.05):
+    """Delay changes in per cent of the clean delay, for steps of VDD and of the macro's VSS.
+
+    records maps each of DROOP_RECORDS to (time, trig, out, supply, ground), where
+    supply and ground are the macro's VDD and VSS pins. Each step must stand at its full
+    size at OUT's crossing, and all four must happen at the same time after the trigger.
+    """
+    if sorted(records) != sorted(DROOP_RECORDS):
+        raise WaveformError(f"droop records {sorted(records)}, expected {sorted(DROOP_RECORDS)}")
+    expected = {"clean": (0, 0), "vdd_dip": (-step, 0), "vdd_rise": (step, 0), "vss_rise": (0, step),
+                "vss_dip": (0, -step)}
+    delays, step_times = {}, []
+    for name in DROOP_RECORDS:
+        time, trig, out, supply, ground = records[name]
+        start, crossing = rail_delay_edges(time, trig, out, supply, ground, vdd)
+        delays[name] = crossing - start
+
+        # the step in place at OUT's crossing
+        supply_step, ground_step = expected[name]
+        found = (numpy.interp(crossing, time, supply) - vdd, numpy.interp(crossing, time, ground))
+        if abs(found[0] - supply_step) > step / 10 or abs(found[1] - ground_step) > step / 10:
+            raise WaveformError(f"{name}: VDD and VSS stepped by {found[0] * 1e3:.1f} and {found[1] * 1e3:.1f} mV "
+                                f"at OUT's crossing, expected {supply_step * 1e3:.0f} and {ground_step * 1e3:.0f} mV")
+        if name == "clean":
+            continue
+
+        # the step's halfway time
+        rail, level = (supply, vdd + supply_step / 2) if supply_step else (ground, ground_step / 2)
+        halfway = crossings(time, rail, level, rising=supply_step + ground_step > 0)
+        if len(halfway) != 1 or not start < halfway[0] < crossing:
+            raise WaveformError(f"{name}: the step does not fall once between the trigger and OUT's crossing")
+        step_times.append(halfway[0] - start)
+
+    # a picosecond apart at most, since one droop_at serves every run
+    if max(step_times) - min(step_times) > 1e-12:
+        raise WaveformError(f"the steps lie {(max(step_times) - min(step_times)) * 1e12:.1f} ps apart")
+    clean = delays["clean"]
+    figures = {"delay_ns": clean * 1e9, "step_at_ns": float(numpy.mean(step_times)) * 1e9}
+    for name in DROOP_RECORDS[1:]:
+        figures[f"{name}_pct"] = (delays[name] - clean) / clean * 100
+    figures["droop_pct"] = max(abs(figures["vdd_dip_pct"]), abs(figures["vdd_rise_pct"]))
+    figures["ground_pct"] = max(abs(figures["vss_rise_pct"]), abs(figures["vss_dip_pct"]))
+    return figures
+
+
 SWEEP_LINE = re.compile(r"^code_delay\s+(\S+)\s+(\S+)\s*$")
 CURRENT_LINE = re.compile(r"^code_current\s+(\S+)\s+(\S+)\s*$")
 MARGIN_LINE = re.compile(r"^margin_mv_code(\S+)\s*=\s*(\S+)\s*$")
@@ -407,6 +467,13 @@ def main(argv=None):
                                    ["time", "v(trig)", "v(out)", "v(vdd)"])
                 records[code] = (table["time"], table["v(trig)"], table["v(out)"])
             print_figures(recovery_figures(records, float(table["v(vdd)"][0])))
+        elif argv == ["droop"]:
+            columns = ["time", "v(trig)", "v(out)", "v(vdd)", "v(vss)"]
+            records = {}
+            for name in DROOP_RECORDS:
+                table = read_table(os.path.join(folder, f"droop_{name}"), columns)
+                records[name] = tuple(table[column] for column in columns)
+            print_figures(droop_figures(records, float(records["clean"][3][0])))
         elif argv == ["wake_settle"]:
             def record(name, *extra):
                 table = read_table(os.path.join(folder, name), ["time", "v(trig)", "v(out)", "v(vdd)", *extra])
@@ -425,7 +492,7 @@ def main(argv=None):
             with open(os.path.join(folder, "run.log")) as handle:
                 print_figures(inversion_figures(handle.read()))
         else:
-            print("usage: python3 -m delaygen.waveform pulse_train|recovery|wake_settle|code_sweep|mirror_steps|inversion", file=sys.stderr)
+            print("usage: python3 -m delaygen.waveform pulse_train|recovery|droop|wake_settle|code_sweep|mirror_steps|inversion", file=sys.stderr)
             return 2
     except (WaveformError, OSError) as error:
         print(f"waveform: {error}", file=sys.stderr)

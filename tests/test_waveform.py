@@ -328,3 +328,76 @@ def test_settle_without_write_edge_fails():
     writes[(8, 24)] = (time, trig, out, numpy.zeros_like(time))
     with pytest.raises(waveform.WaveformError):
         waveform.settle_figures(steady, wake, writes, VDD)
+
+
+def droop_record(delay, supply_step=0.0, ground_step=0.0, step_at=4e-9):
+    """TRIG at 2.05 ns, a rail step halfway at step_at + 50 ps, OUT at the middle of the macro's rails after delay."""
+    time = numpy.arange(0, 12e-9, STEP)
+    supply = VDD + supply_step * edge(time, step_at)
+    ground = ground_step * edge(time, step_at)
+    out = ground if delay is None else ground + (supply - ground) * edge(time, 2.0e-9 + delay)
+    return time, edge(time, 2e-9) * VDD, out, supply, ground
+
+
+def droop_records(clean=5.0e-9, vdd_dip=5.10e-9, vdd_rise=4.95e-9, vss_rise=5.08e-9, vss_dip=4.97e-9):
+    return {"clean": droop_record(clean), "vdd_dip": droop_record(vdd_dip, supply_step=-0.05),
+            "vdd_rise": droop_record(vdd_rise, supply_step=0.05), "vss_rise": droop_record(vss_rise, ground_step=0.05),
+            "vss_dip": droop_record(vss_dip, ground_step=-0.05)}
+
+
+def test_known_droop():
+    figures = waveform.droop_figures(droop_records(), VDD)
+    assert figures["delay_ns"] == pytest.approx(5.0, abs=1e-4)
+    assert figures["step_at_ns"] == pytest.approx(2.0, abs=1e-4)
+    assert figures["vdd_dip_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["vdd_rise_pct"] == pytest.approx(-1.0, abs=1e-3)
+    assert figures["droop_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["vss_rise_pct"] == pytest.approx(1.6, abs=1e-3)
+    assert figures["vss_dip_pct"] == pytest.approx(-0.6, abs=1e-3)
+    assert figures["ground_pct"] == pytest.approx(1.6, abs=1e-3)
+
+
+def test_droop_takes_the_larger_change_in_either_order_and_either_sign():
+    records = droop_records(vdd_dip=5.05e-9, vdd_rise=4.85e-9, vss_rise=5.01e-9, vss_dip=4.90e-9)
+    figures = waveform.droop_figures(records, VDD)
+    assert figures["droop_pct"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["ground_pct"] == pytest.approx(2.0, abs=1e-3)
+    records = droop_records(vdd_dip=5.15e-9, vdd_rise=4.90e-9, vss_rise=5.12e-9, vss_dip=4.99e-9)
+    figures = waveform.droop_figures(records, VDD)
+    assert figures["droop_pct"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["ground_pct"] == pytest.approx(2.4, abs=1e-3)
+
+
+def test_droop_without_output_edge_fails():
+    records = droop_records()
+    records["vdd_dip"] = droop_record(None, supply_step=-0.05)
+    with pytest.raises(waveform.WaveformError):
+        waveform.droop_figures(records, VDD)
+
+
+def test_droop_step_after_the_output_edge_fails():
+    records = droop_records()
+    records["vss_rise"] = droop_record(5.08e-9, ground_step=0.05, step_at=8e-9)
+    with pytest.raises(waveform.WaveformError):
+        waveform.droop_figures(records, VDD)
+
+
+def write_droop_records(folder, records):
+    for name, signals in records.items():
+        numpy.savetxt(folder / f"droop_{name}", numpy.column_stack(signals), header="time v(trig) v(out) v(vdd) v(vss)",
+                      comments="")
+
+
+def test_droop_main_reads_the_records(tmp_path, monkeypatch, capsys):
+    write_droop_records(tmp_path, droop_records())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert waveform.main(["droop"]) == 0
+    assert "droop_pct = 2" in capsys.readouterr().out.splitlines()
+
+
+def test_droop_main_fails_on_a_missing_record(tmp_path, monkeypatch):
+    records = droop_records()
+    del records["vss_dip"]
+    write_droop_records(tmp_path, records)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert waveform.main(["droop"]) != 0

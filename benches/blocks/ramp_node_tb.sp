@@ -26,7 +26,7 @@ xtrip_dc sweep trip_dc vdd 0 trip_inverter
 
 * threshold of one capacitor finger, same W and L as XM1 in ramp_node
 vcap_gate cap_gate 0 0.7
-xcap_finger 0 cap_gate 0 0 sky130_fd_pr__nfet_01v8 W=5 L=3.8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcap_finger 0 cap_gate 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=3.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .control
 set num_threads=1

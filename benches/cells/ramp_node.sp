@@ -2,8 +2,8 @@
 VDD vdd 0 {vdd}
 XDUT ramp iout pre_b dis dis_b vdd 0 ramp_node
 * trip inverter devices as in trip_inverter
-XTRIPP trip ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0
-XTRIPN trip ramp 0 0 sky130_fd_pr__nfet_01v8 L=0.35 W=2.3 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.126 nrs=0.126 sa=0 sb=0 sd=0
+XTRIPP trip ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0
+XTRIPN trip ramp 0 0 sky130_fd_pr__nfet_01v8 L=0.35 W=4.6 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 nrd=0.063 nrs=0.063 sa=0 sb=0 sd=0
 CTRIP trip 0 13f
 ISINK iout 0 40u
 
