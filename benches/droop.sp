@@ -9,6 +9,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* every run at 10 ps, the step check's reference, since 30 ps moved a figure by up to 0.03 points at tt
+
 * clean trigger
 * nothing after OUT's edge is measured, so stop once OUT passes 1.2 V, above half of every supply
 stop when v(out) > 1.2
