@@ -11,8 +11,9 @@ while step < 32
   alterparam code = $&step
   reset
   * nothing after OUT's edge is measured, so stop once OUT passes 1.2 V, above half of every supply
+  * 10 ps, because 15 ps moved the step ratio 0.2 % at tt (doc/notes/code_sweep-step.rst)
   stop when v(out) > 1.2
-  tran 15p 15n
+  tran 10p 15n
   let half = v(vdd)[0]/2
   * a failed measure keeps its old value, so clear it first
   let td = 0

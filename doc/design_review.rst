@@ -23,7 +23,8 @@ plan was fixed as each row says, and no limit was eased. A later second reading 
      - Balanced trip inverter with n and p lengths of at least 0.5 um, sized so their threshold
        drifts cancel at the trip point. The swing is then about half the supply.
      - Project row ``trip_point_swing`` (bench ``vtrip``) at every corner, then the trim bench
-       over supply and temperature.
+       over supply and temperature. The row is still missed (84.2 to 115.7 %) after three recorded
+       attempts (``doc/notes/trip_inverter-swing_attempts.rst``), and the locked row holds.
    * - R2
      - The stop loop (trip lag, shaper stages, the DIS gate, the steering pair) takes 0.4 to 0.6 ns
        at slow. At code 31 the ramp falls 0.23 V/ns, so RAMP halts 90 to 200 mV under V_trip and
@@ -33,7 +34,9 @@ plan was fixed as each row says, and no limit was eased. A later second reading 
        its crossing, the halt is budgeted at 60 mV at slow, and the capacitor's geometry is
        chosen for a low threshold.
      - ``inversion`` bench at codes 0 and 31 (margin, V_trip, halt depth, crossing to DIS),
-       project row ``halt_depth``.
+       project row ``halt_depth``. The row is still missed (73 to 115 mV) after three recorded
+       attempts (``doc/notes/trip_inverter-halt_depth.rst``), and ``capacitor_inversion`` holds
+       with 98 mV at slow.
    * - R3
      - Without a latch the halted ramp floats, and the precharge switch's leakage (about 1 nA at
        ff and 85 C) lifts it back over V_trip within tens of ns. A trigger held high then gives a
@@ -191,7 +194,12 @@ extraction and the kit's standard cells (Q1 to Q3).
      - a supply bounce of the column ADC eats the 2 % trim window
      - A MIM capacitor from RAMP to VDD carrying about 0.6 of the ramp's capacitance, sized on a
        droop bench at the five corners.
-     - Nothing yet. The droop bench and its row (1 % at most) come with the supply-tracking ramp.
+     - ``droop`` bench at every corner (code 16, VDD and VSS each stepped 50 mV both ways from
+       mid-ramp), project row ``supply_droop``, 1 % at most: @DROOP_LIST@ % at tt, slow, fast, sf
+       and fs on the drawn split ramp (MIM 7.3 x 7.3 um to VDD, MOSCAP 0.42 um wide, trip inverter
+       twice as wide), against 2.46, 4.08, 2.09, 2.24 and 2.88 % before
+       (``doc/notes/ramp_node-supply_droop.rst``). The VSS step, which no row bounds, moves the
+       delay by @GROUND_LIST@ %.
    * - H5
      - The trim search has only run against the model's delay tables and a sampler described by
        the flow's timing figures, so the loop of logic, sampler and transistors is not shown at
@@ -235,7 +243,9 @@ extraction and the kit's standard cells (Q1 to Q3).
        dip, so 100 fF left +1.6 % at slow where 130 fF gave +0.9 %.
      - would block the droop row at slow
      - Size the MIM from the droop bench at all five corners, and try a faster trip stage at slow.
-     - Nothing yet, as H4.
+     - ``droop`` bench, as H4. The MIM was sized on trial decks at the five corners, and a
+       faster trip stage was tried there (twice and three times the width, an lvt n side). Twice
+       the width was taken, which also cut the halt at slow from 173 to 115 mV.
    * - Q2
      - The MIM follows the kit's capacitor corner (high at slow) and the MOSCAP does not. With
        130 fF the slow delay at code 16 grows 7.6 %, slow trims near code 30 and the worst of
@@ -243,8 +253,10 @@ extraction and the kit's standard cells (Q1 to Q3).
      - would erode ``mismatch_trim`` and ``trimmed_delay`` at slow
      - Budget the reach again, with about 6 % less total capacitance or more base current, so
        that slow trims near code 24.
-     - Nothing yet for the split ramp. Today's reach is covered by the trim bench's codes and
-       ``mismatch_trim`` (codes 20 to 25 at slow, none at 31).
+     - ``trim`` bench codes at every corner and ``mismatch_trim``. With the MIM at 7.3 um the
+       codes at 1.8 V and 27 C are 15, 24, 8, 21 and 10 (tt, slow, fast, sf, fs), and the 50
+       mismatch samples at slow trim to codes 20 to 23, none at 31. A first draw at 7.5 um had slow
+       at code 27, because the plate adds about 6 fF of RAMP wiring to VDD.
    * - Q3
      - An aim in minutes names no machine, and the steps of transients alone leave the DC sweeps
        (vtrip, the jitter bench's trip point) untouched.

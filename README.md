@@ -5,7 +5,8 @@ the sampling pulse 5.0 ns after the trigger edge, after one production trim, fro
 and from -40 to 85 C, into the 200 fF column bus.
 
 The delay comes from a current-controlled ramp, not from a chain of gates. While TRIG is low the
-ramp node RAMP, an nfet_01v8 gate capacitor of about 180 fF, is precharged to VDD. When TRIG rises
+ramp node RAMP is precharged to VDD. It carries about 167 fF in all at tt: a MIM capacitor of
+112 fF to VDD, an nfet_01v8 gate capacitor to VSS, and the trip inverter's gates. When TRIG rises
 a cascoded NMOS mirror sinks I(code) = (48 + code) x 0.625 uA from RAMP, so RAMP falls at a
 constant slope until the trip inverter switches near VDD/2. The trip sets a stop latch, which
 turns the discharge off at once (so the capacitor stays in inversion) and drives OUT high through
@@ -13,6 +14,11 @@ the pulse shaper. OUT falls when TRIG falls. The delay is then about C (VDD - V_
 fixed gate delay of 0.7 to 1.2 ns, and the 5-bit trim code sets I. Once the latch is set the
 precharge switch turns on again, so RAMP is back at VDD long before TRIG falls and the trip
 inverter draws no current while a trigger is held.
+
+Because most of the ramp capacitance sits between RAMP and VDD, a step of VDD during the ramp
+moves RAMP with it, and the delay holds within 0.8 % for a 50 mV step where it moved 2 to 4 % with
+the whole capacitance on VSS (`doc/notes/ramp_node-supply_droop.rst`). The static spread over
+supply does not change, because RAMP still falls from VDD to the trip point.
 
 ## Pins
 
@@ -38,7 +44,7 @@ at the left edge.
     +--+----+----+----+            | IOUT
   PRE_B|  DIS| DIS_B|              |
     +--v-----v----v----------------v--+
-    |            ramp_node            |  MOSCAP on RAMP, dump to VDD
+    |            ramp_node            |  MIM to VDD and MOSCAP on RAMP, dump to VDD
     +----------------+----------------+
                      | RAMP
              +-------v-------+  TRIP   +-----------------+  LATCHED  +--------------+
@@ -222,7 +228,7 @@ fails `step_ratio` of the code sweep, a bench sixty times longer.
 
 | Patch | Slip | Caught by | In the last run |
 |---|---|---|---|
-| `ramp_capacitor_width.patch` | ramp capacitor entered 0.5 um wide in the schematic | LVS of ramp_node | caught |
+| `ramp_capacitor_width.patch` | ramp MOSCAP entered 4.2 um wide instead of 0.42 um in the schematic | LVS of ramp_node | caught |
 | `ramp_via_missing.patch` | via2 from RAMP to the trip inverter's pad left out of the macro | LVS of the macro | caught |
 | `mirror_unit_wrong_bit.patch` | one base unit of the mirror map typed as a TRIM3 unit, which moves the model's I(code) | row `current_step_ratio` of mirror_trim, 1.94 at tt, slow and fast | caught |
 | `trim_search_lsb_skipped.patch` | the search stops after bit 1 | row `logic_bench`, 42 failures | caught |
@@ -237,18 +243,22 @@ fault stays aimed at `logic_bench`, whose cases with odd boundary codes catch it
 ![The drawn macro](doc/figures/delay_generator_layout.png)
 
 The four row cells (ramp_node, trip_inverter, trigger_control, pulse_shaper, left to right) share
-14 um rails under the mirror. IOUT runs straight up from ramp_node to the mirror's lower-left
-corner, and the nets between the row cells are straight met3 and met4 wires. The figure is drawn
-by `scripts/layout_png.py` from `build/layout/delay_generator.gds` (`make figures`).
+14 um rails under the mirror. The ramp's MIM capacitor (7.3 x 7.3 um) lies over ramp_node's
+devices, with RAMP on its top plate and its met3 bottom plate tied to the VDD rail. Other met3 must
+keep 1.34 um from the MIM, so the plate stands 0.24 um past the cell's left edge, over the free
+strip of the macro, which makes ramp_node 9.84 um wide in its bounding box. IOUT runs straight
+up from ramp_node to the mirror's lower-left corner, and the nets between the row cells are
+straight met3 and met4 wires. The figure is drawn by `scripts/layout_png.py` from
+`build/layout/delay_generator.gds` (`make figures`).
 
 | Cell | Size (um) | Area (um2) | Own row on its extraction, tt, slow and fast |
 |---|---|---|---|
 | mirror_trim | 42.14 x 45.70 | 1925.8 | output current at code 16, 39.05 to 39.19 uA; largest current step over the mean step, 1.000 |
-| ramp_node | 9.60 x 14.00 | 134.4 | ramp capacitance, 168 to 177 fF |
-| trip_inverter | 3.60 x 14.00 | 50.4 | trip point, 52.1 to 52.4 % of VDD |
+| ramp_node | 9.84 x 14.00 | 137.8 | ramp capacitance, 158 to 176 fF |
+| trip_inverter | 3.60 x 14.00 | 50.4 | trip point, 51.8 to 52.9 % of VDD |
 | trigger_control | 19.52 x 14.00 | 273.3 | TRIP to DIS, 122 to 290 ps |
 | pulse_shaper | 6.00 x 14.00 | 84.0 | OUT rise 10 to 90 %, 83 to 144 ps |
-| delay_generator | 51.14 x 63.20 | 3232 | untrimmed delay at code 16, 5.27 to 5.62 ns |
+| delay_generator | 51.14 x 63.20 | 3232 | untrimmed delay at code 16, 4.95 to 5.32 ns |
 
 The sizes come from the lvs check of each cell's own configuration (`signoff/CELL.toml`), and the
 rows from the same runs. Every drawn cell is DRC-clean in Magic's full rules and in the kit's
@@ -314,9 +324,9 @@ The tester measures the delay at codes 8 and 24, fits t_d = a + b / (48 + code),
 code whose predicted delay is nearest 5.0 ns. The same program runs in the trim bench:
 
 ```
-python3 -m delaygen.trim 5.893 4.783
-code = 20
-predicted_ns = 5.0115
+python3 -m delaygen.trim 5.540 4.486
+code = 15
+predicted_ns = 5.0130
 ```
 
 The probes above are those of the extracted macro at tt in the sign-off run. The procedure

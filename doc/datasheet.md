@@ -4,8 +4,9 @@ dingle-ramp is a trimmed delay generator, a hard macro on SKY130 for the column 
 sensor. Its output pulse rises 5.0 ns after the trigger edge, after one production trim, and the
 trimmed delay holds from 1.62 to 1.98 V and from -40 to 85 C into the 200 fF column bus.
 
-A cascoded NMOS mirror sinks I(code) = (48 + code) x 0.625 uA from a precharged nfet_01v8 gate
-capacitor of about 160 fF. The ramp falls at a constant slope until the trip inverter switches
+A cascoded NMOS mirror sinks I(code) = (48 + code) x 0.625 uA from the precharged ramp node, about
+167 fF at tt, of which a MIM capacitor to VDD carries 112 fF and an nfet_01v8 gate capacitor to VSS
+and the trip inverter's gates the rest. The ramp falls at a constant slope until the trip inverter switches
 near VDD/2, a stop latch ends the discharge, and a two-stage shaper drives OUT. The delay reads
 
     t_d(code) = t_start + (Q_ramp + Q_iout) / I(code) + t_lag(slope) + t_latch + t_shaper
@@ -78,7 +79,7 @@ table, without the 200 ns settling) into `build/layout`.
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
 | mirror_trim | 42.14 x 45.70 | 1925.8 |
-| ramp_node | 9.60 x 14.00 | 134.4 |
+| ramp_node | 9.84 x 14.00 | 137.8 |
 | trip_inverter | 3.60 x 14.00 | 50.4 |
 | trigger_control | 19.52 x 14.00 | 273.3 |
 | pulse_shaper | 6.00 x 14.00 | 84.0 |
@@ -97,19 +98,20 @@ datasheet`).
 
 | Figure | tt | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| Delay at code 16, untrimmed (ns) | 5.27 | | | | | extracted |
-| Model delay at the trimmed code (ns) | 4.98 | 4.96 | 4.98 | 5.00 | 4.94 | model |
-| Transistors at that code (ns) | 5.01 | 5.02 | 5.01 | 5.03 | 4.98 | extracted |
-| Model error (%) | 0.59 | 1.07 | 0.66 | 0.52 | 0.81 | model against extracted |
-| Model error without Q_iout (%) | -5.1 | -2.3 | -8.5 | -7.0 | -3.2 | model against extracted |
-| Smallest code step (ps) | 45.7 | 40.7 | 51.4 | 49.9 | 41.8 | extracted |
+| Delay at code 16, untrimmed (ns) | 4.95 | | | | | extracted |
+| Model delay at the trimmed code (ns) | 4.98 | 4.93 | 4.98 | 4.98 | 4.96 | model |
+| Transistors at that code (ns) | 5.01 | 4.97 | 5.01 | 5.01 | 5.00 | extracted |
+| Model error (%) | 0.58 | 0.82 | 0.63 | 0.49 | 0.84 | model against extracted |
+| Model error without Q_iout (%) | -5.4 | -2.1 | -9.7 | -7.6 | -3.4 | model against extracted |
+| Smallest code step (ps) | 43.3 | 41.7 | 45.4 | 47.3 | 39.7 | extracted |
 | Largest step over the mean step | 1.61 | 1.60 | 1.61 | 1.61 | 1.61 | extracted |
-| Largest step as a share of the delay (%) | 1.80 | 1.60 | 1.88 | 1.82 | 1.77 | extracted |
+| Largest step as a share of the delay (%) | 1.82 | 1.65 | 1.89 | 1.83 | 1.79 | extracted |
 
 The model's rows are at each corner's own supply and temperature, at the code that the production
-trim chose on the transistors there (20, 22, 25, 26 and 15). The model's parts at tt, code 20, are
-t_start 412 ps, Q_ramp 136.3 fC and Q_iout 9.4 fC over I = 41.6 uA (3505 ps), t_lag 704 ps,
-t_latch 252 ps and t_shaper 112 ps. The model reads low by 0.5 to 1.1 % at every corner.
+trim chose on the transistors there (15, 22, 15, 21 and 10). The model's parts at tt, code 15, are
+t_start 419 ps, Q_ramp 119.5 fC and Q_iout 9.3 fC over I = 38.5 uA (3343 ps), t_lag 867 ps,
+t_latch 243 ps and t_shaper 112 ps. The model reads low by 0.5 to 0.9 % at every corner. Its
+capacitance bench holds VDD as an AC ground, so Q_ramp takes in the MIM.
 
 ## Trim
 
@@ -118,18 +120,20 @@ range.
 
 | Figure | tt | slow | fast | sf | fs | Limit |
 |---|---|---|---|---|---|---|
-| Code chosen | 20 | 24 | 18 | 26 | 15 | |
-| Delay at that code, 1.8 V, 27 C (ns) | 5.01 | 5.00 | 4.98 | 5.03 | 4.98 | 4.9 to 5.1 |
-| Same code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.56 to 5.49 | 4.63 to 5.42 | 4.48 to 5.50 | 4.60 to 5.48 | 4.53 to 5.49 | 4.1 to 5.9 |
+| Code chosen | 15 | 24 | 8 | 21 | 10 | |
+| Delay at that code, 1.8 V, 27 C (ns) | 5.01 | 5.01 | 5.03 | 5.01 | 5.00 | 4.9 to 5.1 |
+| Same code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.56 to 5.50 | 4.64 to 5.44 | 4.51 to 5.57 | 4.58 to 5.46 | 4.55 to 5.54 | 4.1 to 5.9 |
 
-All figures are extracted, from the trim bench of the sign-off run.
+All figures are extracted, from the trim bench of the sign-off run. The MIM follows the kit's
+capacitor corner (about 11 % high at slow and low at fast) while the gate capacitor does not, so
+the codes spread wider than the transistors alone would set them, from 8 at fast to 24 at slow.
 
 ## Mismatch
 
 | Figure | Value | Source |
 |---|---|---|
-| 50 samples at slow, each trimmed there (ns) | 4.966 to 5.033 | extracted, sign-off run |
-| Codes chosen for those samples | 20 to 25 | extracted, sign-off run |
+| 50 samples at slow, each trimmed there (ns) | 4.962 to 5.039 | extracted, sign-off run |
+| Codes chosen for those samples | 20 to 23 | extracted, sign-off run |
 | Block spread, I(16) and V_trip (1 sigma) | 0.94 % and 4.5 mV | extracted leaves, 200 samples |
 | Untrimmed delay spread at code 16 (1 sigma) | 32 ps | model, mismatch |
 | 10,000 draws, each trimmed (ns) | 4.958 to 5.043, mean 5.001, sigma 16 ps | model, mismatch |
@@ -145,12 +149,12 @@ the transistors' because the model reads 1.1 % low at slow.
 
 | Figure | tt | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| Supply current, 50 MHz trigger (uA) | 84.9 | | | | | extracted |
-| Delay spread over a 50 MHz train (ps) | 1.5 | | | | | extracted |
-| Code of the trim at 1.8 V, 27 C | 20 | 24 | 18 | 26 | 15 | extracted |
-| RMS jitter at that code, estimate from .noise, jitter bench (ps) | 4.34 | 3.42 | 5.26 | 4.24 | 4.31 | extracted |
-| RMS jitter at code 16, estimate from .noise, jitter bench (ps) | 4.62 | 3.82 | 5.42 | 4.91 | 4.24 | extracted |
-| RMS jitter at the model bench's trimmed code, estimate from .noise (ps) | 4.18 | 3.42 | 4.51 | 4.09 | 4.21 | model |
+| Supply current, 50 MHz trigger (uA) | 91.7 | | | | | extracted |
+| Delay spread over a 50 MHz train (ps) | 1.3 | | | | | extracted |
+| Code of the trim at 1.8 V, 27 C | 15 | 24 | 8 | 21 | 10 | extracted |
+| RMS jitter at that code, estimate from .noise, jitter bench (ps) | 4.45 | 3.31 | 5.51 | 4.30 | 4.42 | extracted |
+| RMS jitter at code 16, estimate from .noise, jitter bench (ps) | 4.39 | 3.70 | 4.85 | 4.65 | 3.99 | extracted |
+| RMS jitter at the model bench's trimmed code, estimate from .noise (ps) | 4.19 | 3.40 | 4.58 | 4.10 | 4.24 | model |
 | Wake-up after EN rises (ns) | 165 | 165 | 145 | 165 | 165 | extracted |
 | Settle after a TRIM write (ns) | 145 | 145 | 145 | 145 | 145 | extracted |
 | Shortest TRIG low time (ns) | 1.0 | 1.0 | 0.5 | 1.0 | 1.0 | extracted |
@@ -161,12 +165,35 @@ its devices are silent in transient. The jitter bench first runs the production 
 27 C, since that code is the one the macro runs at, and then estimates at that code and at code 16,
 at the corner's own supply and temperature. It holds RAMP at the trip point and divides its
 integrated noise voltage by the slope there. The model's figure is at the code that the model
-bench's own trim chose at the corner's own supply and temperature (20, 22, 25, 26 and 15), so at
-fast its code carries more current than the jitter bench's code 18. The model integrates the mirror's output current noise
+bench's own trim chose at the corner's own supply and temperature (15, 22, 15, 21 and 10), so at
+fast its code carries more current than the jitter bench's code 8. The model integrates the mirror's output current noise
 over the ramp time and adds the precharge's kT/C, sigma_t = sqrt(sigma_Q^2 / I^2 + (kT/C) / slope^2), and so
 leaves out the trip inverter's own noise. The stretch goal of 5 ps is missed at fast by the jitter
-bench, by 0.26 ps at the trimmed code. Wake-up, settle and the shortest low time are found on a grid (triggers every 20 ns, low
+bench, by 0.51 ps at the trimmed code. Fast now trims at code 8, because its MIM sits at the low
+capacitor corner, and the lower current there raises the jitter from 5.26 ps before the split
+ramp. Wake-up, settle and the shortest low time are found on a grid (triggers every 20 ns, low
 phases of 3, 2, 1 and 0.5 ns).
+
+## Supply and ground steps
+
+RAMP hangs mostly on the MIM capacitor to VDD, so a step of VDD during the ramp moves it with the
+supply, as the trip point and the gates after it move. The droop bench triggers once cleanly and
+then again with a 50 mV step of VDD, or of the macro's VSS, from the middle of the ramp through the
+trip (100 ps edge), at code 16, and prints the change of the delay.
+
+| Step of 50 mV, delay change (%) | tt | slow | fast | sf | fs | Netlist |
+|---|---|---|---|---|---|---|
+| VDD down | @VDD_DIP@ | extracted |
+| VDD up | @VDD_RISE@ | extracted |
+| Largest VDD change, row supply_droop (1 or less) | @DROOP@ | extracted |
+| VSS up | @VSS_RISE@ | extracted |
+| VSS down | @VSS_DIP@ | extracted |
+| VDD down, ramp capacitor on VSS only, tree 9535b91 | +2.46 | +4.08 | +2.07 | +2.24 | +2.88 | extracted |
+| VSS up, ramp capacitor on VSS only, tree 9535b91 | +3.22 | +4.77 | +2.83 | +2.73 | +3.90 | extracted |
+
+The last two rows are the same bench on the flat extraction of the macro before the split ramp. No
+row bounds the VSS step, which still moves the slow delay by more than 1 %, because the gates
+after the trip slow down with the smaller supply while RAMP no longer follows VSS.
 
 ## Using the trim
 
@@ -176,8 +203,8 @@ two delays, and programs the code whose predicted delay is nearest 5.0 ns. The p
 `delaygen/trim.py`, for example:
 
 ```
-python3 -m delaygen.trim 5.893 4.783
-code = 20
+python3 -m delaygen.trim 5.540 4.486
+code = 15
 ```
 
 ### Trimming on chip
@@ -204,10 +231,10 @@ after done, and runs the Python procedure on the same netlist and condition besi
 
 | Trim loop figure | tt | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| Code found by the search | 20 | 22 | 25 | 26 | 15 | extracted |
-| Code of the Python procedure | 20 | 22 | 25 | 26 | 15 | extracted |
-| Delay of the third trigger after done (ns) | 5.01 | 5.01 | 5.01 | 5.02 | 4.98 | extracted |
-| Delay at the Python procedure's code (ns) | 5.01 | 5.02 | 5.01 | 5.03 | 4.98 | extracted |
+| Code found by the search | 15 | 22 | 15 | 21 | 10 | extracted |
+| Code of the Python procedure | 15 | 22 | 15 | 21 | 10 | extracted |
+| Delay of the third trigger after done (ns) | 5.01 | 4.97 | 5.01 | 5.00 | 5.00 | extracted |
+| Delay at the Python procedure's code (ns) | 5.01 | 4.97 | 5.01 | 5.01 | 5.00 | extracted |
 | Triggers from start to done | 72 | 72 | 72 | 72 | 72 | extracted |
 
 Slow and fast here trim at 1.62 V, -40 C and 1.98 V, 85 C, so their codes differ from those of the
@@ -218,9 +245,9 @@ reference edge start is taken.
 | Logic figure | Value | Run |
 |---|---|---|
 | Testbench cases, failures | 90, 0 | logic_bench |
-| Delay landed over those cases (ns) | 4.959 to 5.044 | logic_bench |
-| Code found at zero offset, slow and fast sampler (tt, slow, fast, sf, fs) | 20 20, 22 21, 25 25, 26 26, 14 14 | logic_bench |
-| Python procedure's code on the same tables | 20, 21, 25, 26, 14 | model tables |
+| Delay landed over those cases (ns) | 4.958 to 5.042 | logic_bench |
+| Code found at zero offset, slow and fast sampler (tt, slow, fast, sf, fs) | 15 15, 21 21, 15 15, 21 21, 10 9 | logic_bench |
+| Python procedure's code on the same tables | 15, 21, 15, 21, 9 | model tables |
 | Unknown outputs after reset | 0 of 504 checks | logic_reset |
 | Route violations | 0 | flow |
 | Worst setup and hold slack, slow and fast, 5 % derate (ns) | 13.78 and 0.299 | flow |
