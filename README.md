@@ -309,10 +309,11 @@ CPU seconds a corner, and the jitter bench sweeps at 20 mV, then at 1 mV across 
 risen, and the trim bench runs its two probes and its final delay in one ngspice session (alterparam
 and reset between them, which keep the run's mismatch sample). The mirror fault is caught by the
 mirror's own 32 operating points instead of the 32-code sweep at five corners. The check also found
-three steps too coarse, which are now finer (inversion at 10 ps, the code sweep at 15 ps, the train
-of the pulse train at 20 ps), and one bench, wake_settle, whose settle figure of the 8 to 24 write
-sits on its threshold at every step, so it keeps its 20 ps step
-(`doc/notes/wake_settle-knife_edge.rst`).
+three steps too coarse, which are now finer (inversion at 10 ps, the code sweep first at 15 ps and,
+after the split ramp, at 10 ps (`doc/notes/code_sweep-step.rst`), the train of the pulse train at
+20 ps), and one bench, wake_settle, whose settle figure of the 8 to 24 write sits on its threshold
+at every step, so it keeps its 20 ps step (`doc/notes/wake_settle-knife_edge.rst`). The droop
+bench runs at 10 ps, the check's own reference step.
 
 The configurations are `delay_generator.toml` (every row of the locked limits and the project's rows, on the extracted macro), `delay_generator_macro.toml` and one per leaf (the drawn
 cell's DRC, LVS and own rows), and `crossings.toml` (each leaf's own bench at the crossings of the
