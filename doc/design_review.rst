@@ -77,7 +77,7 @@ plan was fixed as each row says, and no limit was eased. A later second reading 
        delays are compared.
      - ``model`` bench at every corner: it trims the drawn macro's extraction with the production
        procedure at the corner's own supply and temperature, and evaluates the model at the code
-       that this chose. Row ``model_agreement``, 3 % at most (0.48 to 1.08 %).
+       that this chose. Row ``model_agreement``, 3 % at most (0.49 to 0.84 %).
 
 Checked in the same reading and found sound: the (48 + code) weighting (largest step about 1.6
 times the mean step and 1.8 % of the delay), the 2 % and 3 % error budgets, the supply current near
@@ -127,9 +127,9 @@ estimates of the layout, model and logic plans.
      - blocks ``model_agreement``, erodes the supply and temperature row
      - IOUT is collected on one short line per row, away from VB. The model must add the charge
        that IOUT gives up.
-     - The extracted IOUT wiring is reported in the README (26.9 fF in the macro with its coupling,
+     - The extracted IOUT wiring is reported in the README (27.1 fF in the macro with its coupling,
        over the budget of about 20 fF). The model adds Q_iout, and the ``model`` bench prints its
-       error without it as well: 2.3 to 8.5 % short, against 0.48 to 1.08 % with it.
+       error without it as well: 2.1 to 9.7 % short, against 0.49 to 0.84 % with it.
    * - P2
      - The inversion bench read the capacitor's threshold from a device inside the macro, which a
        flat extraction renumbers, so the row would have failed the moment the layout was listed.
@@ -195,11 +195,11 @@ extraction and the kit's standard cells (Q1 to Q3).
      - A MIM capacitor from RAMP to VDD carrying about 0.6 of the ramp's capacitance, sized on a
        droop bench at the five corners.
      - ``droop`` bench at every corner (code 16, VDD and VSS each stepped 50 mV both ways from
-       mid-ramp), project row ``supply_droop``, 1 % at most: @DROOP_LIST@ % at tt, slow, fast, sf
+       mid-ramp), project row ``supply_droop``, 1 % at most: 0.69, 0.80, 0.65, 0.68 and 0.50 % at tt, slow, fast, sf
        and fs on the drawn split ramp (MIM 7.3 x 7.3 um to VDD, MOSCAP 0.42 um wide, trip inverter
        twice as wide), against 2.46, 4.08, 2.09, 2.24 and 2.88 % before
        (``doc/notes/ramp_node-supply_droop.rst``). The VSS step, which no row bounds, moves the
-       delay by @GROUND_LIST@ %.
+       delay by 0.10, 1.45, 0.13, 0.20 and 0.64 %.
    * - H5
      - The trim search has only run against the model's delay tables and a sampler described by
        the flow's timing figures, so the loop of logic, sampler and transistors is not shown at

@@ -117,5 +117,6 @@ extracted macro (``signoff sim ... droop``, 10 ps step) the VDD figure is 0.69,
 codes 24 at slow, 10 at fs and 8 at fast.
 
 A step of the macro's VSS is now small at tt, fast, sf and fs (0.10 to
-0.64 %), but 1.45 % at slow, where the gates after the trip slow down and
-RAMP no longer follows VSS. No row covers the VSS step.
+0.64 %), but 1.45 % at slow. We put that down to the gates after the trip,
+which slow down with the smaller supply while RAMP no longer follows VSS, but
+the bench does not separate the two. No row covers the VSS step.

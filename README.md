@@ -57,8 +57,8 @@ at the left edge.
 The figures come from runs at the five corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R
 and C), fast (ff, 1.98 V, 85 C, low R and C), sf and fs (1.8 V, 27 C). The extracted, model and
 logic lines are from the sign-off run of this tree's `.ci/run`. The schematic lines and the
-model's mismatch lines were run on tree 7ef5b30, before the benches' steps were chosen by the
-step check, and were not run again. The datasheet (`doc/datasheet.md`) has the same figures by
+model's mismatch lines were run on commit 67aa891, which has the same circuits, layout and
+benches. The datasheet (`doc/datasheet.md`) has the same figures by
 topic.
 
 - extracted: the whole sign-off run, `signoff run signoff/delay_generator.toml`, on the flat
@@ -71,83 +71,96 @@ topic.
 
 | Row | Limit | Netlist | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Untrimmed delay at code 16 (ns) | 4.0 to 6.0, tt only | schematic | 4.88 | | | | |
-| | | extracted | 5.27 | | | | |
-| Trimmed delay at 1.8 V, 27 C (ns) | 4.9 to 5.1 | schematic | 5.01 | 4.99 | 5.02 | 5.03 | 5.03 |
-| | | extracted | 5.01 | 5.00 | 4.98 | 5.03 | 4.98 |
-| Code chosen by that trim | | schematic | 14 | 17 | 12 | 19 | 9 |
-| | | extracted | 20 | 24 | 18 | 26 | 15 |
-| Delay with that code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.1 to 5.9 | schematic | 4.49 to 5.56 | 4.52 to 5.50 | 4.46 to 5.60 | 4.53 to 5.56 | 4.49 to 5.61 |
-| | | extracted | 4.56 to 5.49 | 4.63 to 5.42 | 4.48 to 5.50 | 4.60 to 5.48 | 4.53 to 5.49 |
-| 50 mismatch samples, each trimmed at slow (ns) | 4.85 to 5.15 | schematic | | 4.96 to 5.04 | | | |
-| | | extracted | | 4.97 to 5.03 | | | |
-| | | model, 10,000 draws | | 4.96 to 5.04 | | | |
-| Codes chosen for those samples (none at 31) | | schematic | | 11 to 14 | | | |
-| | | extracted | | 20 to 25 | | | |
+| Untrimmed delay at code 16 (ns) | 4.0 to 6.0, tt only | schematic | 4.49 | | | | |
+| | | extracted | 4.95 | | | | |
+| Trimmed delay at 1.8 V, 27 C (ns) | 4.9 to 5.1 | schematic | 5.04 | 5.02 | 5.02 | 5.00 | 5.03 |
+| | | extracted | 5.01 | 5.01 | 5.03 | 5.01 | 5.00 |
+| Code chosen by that trim | | schematic | 8 | 16 | 2 | 13 | 4 |
+| | | extracted | 15 | 24 | 8 | 21 | 10 |
+| Delay with that code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.1 to 5.9 | schematic | 4.52 to 5.58 | 4.55 to 5.51 | 4.47 to 5.60 | 4.52 to 5.52 | 4.50 to 5.62 |
+| | | extracted | 4.56 to 5.50 | 4.64 to 5.44 | 4.51 to 5.57 | 4.58 to 5.46 | 4.55 to 5.54 |
+| 50 mismatch samples, each trimmed at slow (ns) | 4.85 to 5.15 | schematic | | 4.96 to 5.03 | | | |
+| | | extracted | | 4.96 to 5.04 | | | |
+| | | model, 10,000 draws | | 4.96 to 5.05 | | | |
+| Codes chosen for those samples (none at 31) | | schematic | | 10 to 14 | | | |
+| | | extracted | | 20 to 23 | | | |
 | | | model, 10,000 draws | | 19 to 23 | | | |
-| Lowest ramp above the capacitor threshold, codes 0 and 31 (mV) | 0 or more | schematic | 300 | 71 | 507 | 253 | 339 |
-| | | extracted | 287 | 48 | 482 | 238 | 327 |
-| Smallest code step (ps) | 0 or more | schematic | 43.6 | 39.1 | 49.4 | 47.3 | 40.4 |
-| | | extracted | 45.7 | 40.7 | 51.4 | 49.9 | 41.8 |
-| Largest step over the mean step | 2 or less | schematic | 1.60 | 1.60 | 1.62 | 1.61 | 1.61 |
+| Lowest ramp above the capacitor threshold, codes 0 and 31 (mV) | 0 or more | schematic | 318 | 102 | 515 | 288 | 343 |
+| | | extracted | 325 | 98 | 514 | 291 | 350 |
+| Smallest code step (ps) | 0 or more | schematic | 40.4 | 39.2 | 41.7 | 43.6 | 37.5 |
+| | | extracted | 43.2 | 41.7 | 45.3 | 47.3 | 39.6 |
+| Largest step over the mean step | 2 or less | schematic | 1.61 | 1.61 | 1.62 | 1.61 | 1.61 |
 | | | extracted | 1.61 | 1.60 | 1.61 | 1.61 | 1.61 |
-| Largest step as a share of the delay (%) | 3 or less | schematic | 1.84 | 1.70 | 1.93 | 1.86 | 1.82 |
-| | | extracted | 1.80 | 1.60 | 1.88 | 1.82 | 1.77 |
-| Supply current, 50 MHz trigger (uA) | 150 or less, tt only | schematic | 79.9 | | | | |
-| | | extracted | 84.9 | | | | |
-| Delay spread over a 50 MHz train (ps) | 10 or less, tt only | schematic | 0.63 | | | | |
-| | | extracted | 1.48 | | | | |
+| Largest step as a share of the delay (%) | 3 or less | schematic | 1.86 | 1.73 | 1.92 | 1.87 | 1.84 |
+| | | extracted | 1.82 | 1.65 | 1.89 | 1.83 | 1.79 |
+| Supply current, 50 MHz trigger (uA) | 150 or less, tt only | schematic | 86.2 | | | | |
+| | | extracted | 91.7 | | | | |
+| Delay spread over a 50 MHz train (ps) | 10 or less, tt only | schematic | 0.49 | | | | |
+| | | extracted | 1.29 | | | | |
 | Triggers without exactly one output pulse | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
 | | | extracted | 0 | 0 | 0 | 0 | 0 |
 | Output swing into 200 fF (% of VDD) | 90 or more | schematic | 100.0 | 100.0 | 99.98 | 100.0 | 100.0 |
 | | | extracted | 100.0 | 100.0 | 99.99 | 100.0 | 100.0 |
-| RMS jitter at the code trimmed at 1.8 V, 27 C, estimate from .noise (ps) | 5 or less, stretch | extracted | 4.34 | 3.42 | **5.26** | 4.24 | 4.31 |
-| Code of that trim | | extracted | 20 | 24 | 18 | 26 | 15 |
-| RMS jitter at code 16 (ps) | | schematic | 4.79 | 3.90 | 5.54 | 5.08 | 4.39 |
-| | | extracted | 4.62 | 3.82 | 5.42 | 4.91 | 4.24 |
-| RMS jitter at the model bench's own trimmed code (ps) | | model | 4.18 | 3.42 | 4.51 | 4.09 | 4.21 |
-| Model delay at the transistors' trimmed code, own supply and temperature (ns) | | model | 4.98 | 4.96 | 4.98 | 5.00 | 4.94 |
-| | | extracted | 5.01 | 5.02 | 5.01 | 5.03 | 4.98 |
-| Model against transistors at that code (%) | 3 or less | model | 0.59 | 1.07 | 0.66 | 0.52 | 0.81 |
-| The same without Q_iout (%), for P1 | | model | -5.1 | -2.3 | -8.5 | -7.0 | -3.2 |
+| RMS jitter at the code trimmed at 1.8 V, 27 C, estimate from .noise (ps) | 5 or less, stretch | schematic | **5.16** | 3.78 | **5.99** | 4.98 | **5.15** |
+| | | extracted | 4.45 | 3.31 | **5.51** | 4.30 | 4.42 |
+| Code of that trim | | schematic | 8 | 16 | 2 | 13 | 4 |
+| | | extracted | 15 | 24 | 8 | 21 | 10 |
+| RMS jitter at code 16 (ps) | | schematic | 4.50 | 3.78 | 4.82 | 4.74 | 4.14 |
+| | | extracted | 4.39 | 3.70 | 4.85 | 4.65 | 3.99 |
+| RMS jitter at the model bench's own trimmed code (ps) | | model | 4.19 | 3.40 | 4.58 | 4.10 | 4.24 |
+| Model delay at the transistors' trimmed code, own supply and temperature (ns) | | model | 4.98 | 4.93 | 4.98 | 4.98 | 4.96 |
+| | | extracted | 5.01 | 4.97 | 5.01 | 5.01 | 5.00 |
+| Model against transistors at that code (%) | 3 or less | model | 0.58 | 0.82 | 0.63 | 0.49 | 0.84 |
+| The same without Q_iout (%), for P1 | | model | -5.4 | -2.1 | -9.7 | -7.6 | -3.4 |
 | Trim search testbench failures, 90 cases | 0 | logic | 0 | | | | |
 | Unknown outputs after reset, 504 checks | 0 | logic | 0 | | | | |
 | Route violations of the trim search | 0 | flow | 0 | | | | |
 | Worst setup slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 13.78 | | | | |
 | Worst hold slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 0.299 | | | | |
-| Code found by the trim search closed on the macro, own supply and temperature | | extracted | 20 | 22 | 25 | 26 | 15 |
-| Code of the Python procedure, same netlist and condition | | extracted | 20 | 22 | 25 | 26 | 15 |
+| Code found by the trim search closed on the macro, own supply and temperature | | extracted | 15 | 22 | 15 | 21 | 10 |
+| Code of the Python procedure, same netlist and condition | | extracted | 15 | 22 | 15 | 21 | 10 |
 | Difference of those codes, project row | 1 or less | extracted | 0 | 0 | 0 | 0 | 0 |
-| Delay of the third trigger after done, at the code found (ns), project row | 4.9 to 5.1 | extracted | 5.01 | 5.01 | 5.01 | 5.02 | 4.98 |
-| Delay at the Python procedure's code (ns) | | extracted | 5.01 | 5.02 | 5.01 | 5.03 | 4.98 |
+| Delay of the third trigger after done, at the code found (ns), project row | 4.9 to 5.1 | extracted | 5.01 | 4.97 | 5.01 | 5.00 | 5.00 |
+| Delay at the Python procedure's code (ns) | | extracted | 5.01 | 4.97 | 5.01 | 5.01 | 5.00 |
 | Triggers from start to done | | extracted | 72 | 72 | 72 | 72 | 72 |
 | Held-phase current above the rest current (uA), project row | 5 or less | schematic | 0.00 | 0.00 | -1.24 | 0.00 | -0.01 |
-| | | extracted | 0.00 | 0.00 | -1.26 | 0.01 | -0.01 |
+| | | extracted | 0.00 | 0.00 | -1.26 | 0.00 | -0.01 |
 | Shortest TRIG low time, codes 0 and 31 (ns), project row | 1 or less | schematic | 0.5 | 1.0 | 0.5 | 0.5 | 0.5 |
 | | | extracted | 1.0 | 1.0 | 0.5 | 1.0 | 1.0 |
 | Wake-up after EN rises, code 16 (ns), project row | 200 or less | schematic | 85 | 65 | 105 | 85 | 65 |
 | | | extracted | 165 | 165 | 145 | 165 | 165 |
 | Settle after a TRIM write, 15 to 16 and 8 to 24 (ns), project row | 200 or less | schematic | 85 | 85 | 85 | 85 | 85 |
 | | | extracted | 145 | 145 | 145 | 145 | 145 |
-| Bias resistor's share of the ramp noise (%), project row | 0.1 or more | schematic, code 16 | 1.99 | 1.83 | 2.17 | 2.16 | 1.80 |
-| | | extracted, trimmed code | 2.00 | 1.85 | 2.24 | 2.21 | 1.81 |
-| Ramp swing relative to 1.8 V, 27 C (%), project row | 87 to 113 | schematic | **85.4 to 114.5** | **85.6 to 114.4** | **85.2 to 114.7** | **86.4 to 113.7** | **84.2 to 115.6** |
-| | | extracted | **85.4 to 114.5** | **85.6 to 114.4** | **85.2 to 114.6** | **86.4 to 113.7** | **84.2 to 115.6** |
-| Halt depth below V_trip (mV), project row | 60 or less | schematic | **103** | **150** | **67** | **110** | **98** |
-| | | extracted | **116** | **173** | **94** | **126** | **112** |
+| Bias resistor's share of the ramp noise at the trimmed code (%), project row | 0.1 or more | schematic | 1.86 | 1.86 | 1.86 | 2.04 | 1.68 |
+| | | extracted | 1.93 | 1.92 | 2.05 | 2.14 | 1.80 |
+| Ramp swing relative to 1.8 V, 27 C (%), project row | 87 to 113 | schematic | **85.5 to 114.4** | **85.7 to 114.2** | **85.3 to 114.6** | **86.4 to 113.6** | **84.4 to 115.4** |
+| | | extracted | **85.4 to 114.5** | **85.6 to 114.3** | **85.2 to 114.8** | **86.4 to 113.6** | **84.2 to 115.7** |
+| Halt depth below V_trip (mV), project row | 60 or less | schematic | **78** | **103** | **62** | **85** | **73** |
+| | | extracted | **82** | **115** | **73** | **89** | **79** |
+| Delay change for a 50 mV step of VDD from mid-ramp, either sign, code 16 (%), project row | 1 or less | schematic | **1.01** | 0.25 | 0.92 | 0.98 | 0.87 |
+| | | extracted | 0.69 | 0.80 | 0.65 | 0.68 | 0.50 |
+| | | extracted, before the split ramp (9535b91) | **2.46** | **4.08** | **2.09** | **2.24** | **2.88** |
+| Delay change for a 50 mV step of the macro's VSS, either sign (%) | | schematic | 0.27 | 1.44 | 0.32 | 0.11 | 0.83 |
+| | | extracted | 0.10 | 1.45 | 0.13 | 0.20 | 0.64 |
+| | | extracted, before the split ramp (9535b91) | 3.22 | 4.77 | 2.83 | 2.73 | 3.90 |
 
 Figures in bold miss their limit. Every locked binding row is met on the extracted macro at every
-corner, the model agrees with it within 1.1 %, the logic rows are met, and so is every project row
-but the last two, which stand in `signoff/pending` for the
-review's findings R1 and R2. The stretch jitter row, which gates nothing, misses at fast, where
-the trim picks code 18 and the estimate is 5.26 ps (5.42 ps at code 16). The
-recovery, wake-up and settle times are found on a grid: low phases of 3, 2, 1 and 0.5 ns, and
+corner, the model agrees with it within 0.9 %, the logic rows are met, and so is every project row
+but the swing and the halt, which stand in `signoff/pending` for the review's findings R1 and R2,
+each after three recorded attempts (`doc/notes/trip_inverter-swing_attempts.rst`,
+`doc/notes/trip_inverter-halt_depth.rst`). The supply step row holds on the extracted macro, which
+is where it is judged, while the schematic, without the drawn wiring, reads 1.01 % at tt. The
+stretch jitter row, which gates nothing, misses at fast, where the trim picks code 8 and the
+estimate is 5.51 ps (4.85 ps at code 16). Fast trims ten codes lower than before the
+split ramp, because its MIM sits at the kit's low capacitor corner, and the lower current there
+raises the jitter. The recovery, wake-up and settle times are found on a grid: low phases of 3, 2, 1 and 0.5 ns, and
 triggers every 20 ns from 5 ns after the event, so a wake-up of 165 ns means that the ninth trigger
 after EN is the first that stays within a quarter step.
 
-Extraction lengthens the untrimmed delay by 8 % at tt (4.88 to 5.27 ns), because the drawn wiring
-adds capacitance on IOUT (26.9 fF with its coupling, against a budget of about 20 fF), on TRIP
-and on the control's nets, so every corner trims 6 to 7 codes higher than on the schematic.
+Extraction lengthens the untrimmed delay by 10 % at tt (4.49 to 4.95 ns), because the drawn
+wiring adds capacitance on IOUT (27.1 fF with its coupling, against a budget of about 20 fF), on
+TRIP and on the control's nets, and the MIM's plate adds about 6 fF from RAMP to VDD, so every
+corner trims 6 to 8 codes higher than on the schematic.
 
 The jitter figure is an estimate from `.noise`, because ngspice has no periodic noise analysis
 and its devices are silent in transient. The jitter bench first runs the production trim at 1.8 V
@@ -256,7 +269,7 @@ straight met3 and met4 wires. The figure is drawn by `scripts/layout_png.py` fro
 | mirror_trim | 42.14 x 45.70 | 1925.8 | output current at code 16, 39.05 to 39.19 uA; largest current step over the mean step, 1.000 |
 | ramp_node | 9.84 x 14.00 | 137.8 | ramp capacitance, 158 to 176 fF |
 | trip_inverter | 3.60 x 14.00 | 50.4 | trip point, 51.8 to 52.9 % of VDD |
-| trigger_control | 19.52 x 14.00 | 273.3 | TRIP to DIS, 122 to 290 ps |
+| trigger_control | 19.52 x 14.00 | 273.3 | TRIP to DIS, 117 to 238 ps (with the wider trip inverter's edge) |
 | pulse_shaper | 6.00 x 14.00 | 84.0 | OUT rise 10 to 90 %, 83 to 144 ps |
 | delay_generator | 51.14 x 63.20 | 3232 | untrimmed delay at code 16, 4.95 to 5.32 ns |
 
@@ -286,8 +299,12 @@ last line is `SIGNOFF PASS` is signed off. Today the run of `signoff/delay_gener
 | `make model-mismatch` | the model's trimmed delay over 10,000 mismatch draws at slow, from 200 block mismatch samples |
 
 `make sim-BENCH` runs one bench at typical while designing (for example `make sim-code_sweep`).
-`.ci/run` from a fresh clone with an empty HOME, on one machine of the `chip` kind with 8 cores,
-took 13.8 minutes and 77.8 CPU minutes (user plus system) at commit 9535b91. Right after it on
+`.ci/run` from a fresh clone with an empty HOME took 15.3 minutes and 92.8 CPU minutes (user plus
+system) at commit 67aa891, with the split ramp and the droop bench, on a machine of the `chip` kind
+with 8 cores, where the rows of `delay_generator.toml` took 794 s of wall time. The trees before it
+were not run again on that machine, so the figures that follow compare only among themselves.
+On an earlier machine of the same kind, `.ci/run` took 13.8 minutes and 77.8 CPU minutes at
+commit 9535b91. Right after it on
 the same machine, the tree before the trim loop (c5eb1ee, whose benches are those of d74e671) took
 10.7 minutes and 61.1 CPU minutes, and tree 7ef5b30, from before the steps were chosen by the step
 check, 20.4 minutes and 124.0 CPU minutes. Against 7ef5b30 the CPU ratio is 0.63 with the trim

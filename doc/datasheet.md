@@ -28,17 +28,15 @@ Every figure below names the run that made it and the netlist it ran on:
 - **model, mismatch**: `make model-mismatch`, 200 block mismatch samples and 10,000 draws at slow;
 - **logic**: the `logic_bench`, `logic_reset` and `flow` benches of the same run.
 
-The plot and the logic bench's delay tables were drawn from the logs of
-`signoff sim signoff/delay_generator.toml code_sweep model --out build/datasheet_run`, which runs
-the sign-off run's own code sweep and model benches again on the same extracted netlists, with
-`make datasheet tables SPEC=build/datasheet_run/spec`, on tree 7ef5b30, before the benches'
-steps were chosen by the step check (`doc/step_check.rst`). They were not drawn again, because the
-new steps move no code's delay in the sweep by more than 0.4 ps. The mismatch model's lines come
-from the same tree. Every table figure marked extracted, model or logic is from the sign-off run
-of this tree's `.ci/run`.
+The plot and the logic bench's delay tables were drawn with `make datasheet tables` from a whole
+`signoff run signoff/delay_generator.toml` of the split ramp's circuit and layout (commit 211a1c2,
+with the code sweep still at 15 ps, which moves no code's delay by more than 0.35 ps). The mismatch
+model's lines come from `make model-mismatch` on commit 67aa891. Every table figure marked
+extracted, model or logic is from the sign-off run of this tree's `.ci/run`.
 
 The whole of CI (`.ci/run` from a fresh clone, every configuration with its planted faults) took
-13.8 minutes and 77.8 CPU minutes on a machine of the `chip` kind with 8 cores, at commit 9535b91,
+15.3 minutes and 92.8 CPU minutes on a machine of the `chip` kind with 8 cores, at commit 67aa891.
+On an earlier machine of that kind it took 13.8 minutes and 77.8 CPU minutes at commit 9535b91,
 against 10.7 minutes and 61.1 CPU minutes for the tree before the trim loop (c5eb1ee) and 20.4
 minutes and 124.0 CPU minutes for tree 7ef5b30 on the same machine right after it. The benches'
 steps were chosen by the step check, whose record is `doc/step_check.rst`.
@@ -134,16 +132,17 @@ the codes spread wider than the transistors alone would set them, from 8 at fast
 |---|---|---|
 | 50 samples at slow, each trimmed there (ns) | 4.962 to 5.039 | extracted, sign-off run |
 | Codes chosen for those samples | 20 to 23 | extracted, sign-off run |
-| Block spread, I(16) and V_trip (1 sigma) | 0.94 % and 4.5 mV | extracted leaves, 200 samples |
-| Untrimmed delay spread at code 16 (1 sigma) | 32 ps | model, mismatch |
-| 10,000 draws, each trimmed (ns) | 4.958 to 5.043, mean 5.001, sigma 16 ps | model, mismatch |
+| Block spread, I(16) and V_trip (1 sigma) | 0.99 % and 3.3 mV | extracted leaves, 200 samples |
+| Untrimmed delay spread at code 16 (1 sigma) | 34 ps | model, mismatch |
+| 10,000 draws, each trimmed (ns) | 4.960 to 5.046, mean 5.001, sigma 17 ps | model, mismatch |
 | Codes chosen for those draws | 19 to 23 | model, mismatch |
 | Draws outside 4.85 to 5.15 ns | 0 | model, mismatch |
 
 The mismatch model fits a normal distribution to the trip point and to the base and bit currents of
 the 200 block samples, moves the model's slow delay table by each draw, and runs the production
 trim on it. It leaves out the change of the trip lag with slope. Its codes sit about one lower than
-the transistors' because the model reads 1.1 % low at slow.
+the transistors' because the model reads 0.8 % low at slow. The wider trip inverter of the split
+ramp took the trip point's spread from 4.5 to 3.3 mV.
 
 ## Supply current, jitter and timing
 
@@ -183,17 +182,18 @@ trip (100 ps edge), at code 16, and prints the change of the delay.
 
 | Step of 50 mV, delay change (%) | tt | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| VDD down | @VDD_DIP@ | extracted |
-| VDD up | @VDD_RISE@ | extracted |
-| Largest VDD change, row supply_droop (1 or less) | @DROOP@ | extracted |
-| VSS up | @VSS_RISE@ | extracted |
-| VSS down | @VSS_DIP@ | extracted |
+| VDD down | -0.63 | +0.80 | -0.65 | -0.62 | -0.38 | extracted |
+| VDD up | +0.69 | -0.36 | +0.65 | +0.68 | +0.50 | extracted |
+| Largest VDD change, row supply_droop (1 or less) | 0.69 | 0.80 | 0.65 | 0.68 | 0.50 | extracted |
+| VSS up | +0.10 | +1.45 | +0.13 | -0.16 | +0.64 | extracted |
+| VSS down | 0.00 | -1.00 | -0.05 | +0.20 | -0.41 | extracted |
 | VDD down, ramp capacitor on VSS only, tree 9535b91 | +2.46 | +4.08 | +2.07 | +2.24 | +2.88 | extracted |
 | VSS up, ramp capacitor on VSS only, tree 9535b91 | +3.22 | +4.77 | +2.83 | +2.73 | +3.90 | extracted |
 
 The last two rows are the same bench on the flat extraction of the macro before the split ramp. No
-row bounds the VSS step, which still moves the slow delay by more than 1 %, because the gates
-after the trip slow down with the smaller supply while RAMP no longer follows VSS.
+row bounds the VSS step, which still moves the slow delay by more than 1 %. We put that down to the
+gates after the trip, which slow down with the smaller supply, while RAMP no longer follows VSS.
+The bench does not separate the two parts.
 
 ## Using the trim
 
