@@ -15,3 +15,7 @@ the gain and shift offsets, the bench lands between 4.959 and 5.044 ns, 56 ps
 inside the window on either side. The edge must be placed again whenever the
 tables or the sampler delays change, and the bench prints ``landed_min_ns``
 and ``landed_max_ns`` for that.
+
+With the split ramp's tables (fast now trims at code 8 at 1.8 V and 27 C) the bench lands
+between 4.958 and 5.042 ns, 42 ps inside the window on either side, so the edge stays at
+4.945 ns.
