@@ -195,8 +195,8 @@ extraction and the kit's standard cells (Q1 to Q3).
      - A MIM capacitor from RAMP to VDD carrying about 0.6 of the ramp's capacitance, sized on a
        droop bench at the five corners.
      - ``droop`` bench at every corner (code 16, VDD and VSS each stepped 50 mV both ways from
-       mid-ramp), project row ``supply_droop``, 1 % at most: 0.69, 0.80, 0.65, 0.68 and 0.50 % at tt, slow, fast, sf
-       and fs on the drawn split ramp (MIM 7.3 x 7.3 um to VDD, MOSCAP 0.42 um wide, trip inverter
+       mid-ramp), project row ``supply_droop``, 1 % at most: 0.69, 0.80, 0.65, 0.68 and 0.50 %
+       at tt, slow, fast, sf and fs on the drawn split ramp (MIM 7.3 x 7.3 um to VDD, MOSCAP 0.42 um wide, trip inverter
        twice as wide), against 2.46, 4.08, 2.09, 2.24 and 2.88 % before
        (``doc/notes/ramp_node-supply_droop.rst``). The VSS step, which no row bounds, moves the
        delay by 0.10, 1.45, 0.13, 0.20 and 0.64 %.

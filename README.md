@@ -17,8 +17,8 @@ inverter draws no current while a trigger is held.
 
 Because most of the ramp capacitance sits between RAMP and VDD, a step of VDD during the ramp
 moves RAMP with it, and the delay holds within 0.8 % for a 50 mV step where it moved 2 to 4 % with
-the whole capacitance on VSS (`doc/notes/ramp_node-supply_droop.rst`). The static spread over
-supply does not change, because RAMP still falls from VDD to the trip point.
+the whole capacitance on VSS (`doc/notes/ramp_node-supply_droop.rst`). The static dependence on
+supply is that of a capacitor to VSS, because RAMP still falls from VDD to the trip point.
 
 ## Pins
 
@@ -151,11 +151,11 @@ each after three recorded attempts (`doc/notes/trip_inverter-swing_attempts.rst`
 `doc/notes/trip_inverter-halt_depth.rst`). The supply step row holds on the extracted macro, which
 is where it is judged, while the schematic, without the drawn wiring, reads 1.01 % at tt. The
 stretch jitter row, which gates nothing, misses at fast, where the trim picks code 8 and the
-estimate is 5.51 ps (4.85 ps at code 16). Fast trims ten codes lower than before the
-split ramp, because its MIM sits at the kit's low capacitor corner, and the lower current there
-raises the jitter. The recovery, wake-up and settle times are found on a grid: low phases of 3, 2, 1 and 0.5 ns, and
-triggers every 20 ns from 5 ns after the event, so a wake-up of 165 ns means that the ninth trigger
-after EN is the first that stays within a quarter step.
+estimate is 5.51 ps (4.85 ps at code 16). Fast trims ten codes lower than before the split ramp,
+because its MIM sits at the kit's low capacitor corner, and the lower current there raises the
+jitter. The recovery, wake-up and settle times are found on a grid: low phases of 3, 2, 1 and
+0.5 ns, and triggers every 20 ns from 5 ns after the event, so a wake-up of 165 ns means that the
+ninth trigger after EN is the first that stays within a quarter step.
 
 Extraction lengthens the untrimmed delay by 10 % at tt (4.49 to 4.95 ns), because the drawn
 wiring adds capacitance on IOUT (27.1 fF with its coupling, against a budget of about 20 fF), on

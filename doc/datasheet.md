@@ -6,8 +6,9 @@ trimmed delay holds from 1.62 to 1.98 V and from -40 to 85 C into the 200 fF col
 
 A cascoded NMOS mirror sinks I(code) = (48 + code) x 0.625 uA from the precharged ramp node, about
 167 fF at tt, of which a MIM capacitor to VDD carries 112 fF and an nfet_01v8 gate capacitor to VSS
-and the trip inverter's gates the rest. The ramp falls at a constant slope until the trip inverter switches
-near VDD/2, a stop latch ends the discharge, and a two-stage shaper drives OUT. The delay reads
+and the trip inverter's gates the rest. The ramp falls at a constant slope until the trip
+inverter switches near VDD/2, a stop latch ends the discharge, and a two-stage shaper drives OUT.
+The delay reads
 
     t_d(code) = t_start + (Q_ramp + Q_iout) / I(code) + t_lag(slope) + t_latch + t_shaper
 
