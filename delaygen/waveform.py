@@ -308,18 +308,6 @@ def loop_figures(time, trig, out, start, done, pins, vdd, after=3):
 DROOP_RECORDS = ("clean", "vdd_dip", "vdd_rise", "vss_rise", "vss_dip")
 
 
-def rail_delay_edges(time, trig, out, supply, ground, vdd):
-    """TRIG's crossing of half the nominal supply, and OUT's next crossing of the middle of the macro's own rails."""
-    starts = crossings(time, trig, vdd / 2)
-    if len(starts) != 1:
-        raise WaveformError(f"found {len(starts)} trigger edges, expected one")
-    edges = crossings(time, out - (supply + ground) / 2, 0.0)
-    edges = edges[edges > starts[0]]
-    if len(edges) == 0:
-        raise WaveformError("the trigger gave no output edge")
-    return float(starts[0]), float(edges[0])
-
-
 def droop_figures(records, vdd, step=0.05):
     """Delay changes in per cent of the clean delay, for steps of VDD and of the macro's VSS.
 
@@ -334,8 +322,13 @@ def droop_figures(records, vdd, step=0.05):
     delays, step_times = {}, []
     for name in DROOP_RECORDS:
         time, trig, out, supply, ground = records[name]
-        start, crossing = rail_delay_edges(time, trig, out, supply, ground, vdd)
-        delays[name] = crossing - start
+
+        # OUT against the middle of the macro's own rails, moved to where trigger_delays looks
+        triggers = trigger_delays(time, trig, out - (supply + ground) / 2 + vdd / 2, vdd)
+        if len(triggers) != 1 or triggers[0][2] is None:
+            raise WaveformError(f"{name}: {len(triggers)} trigger edges, expected one with an output edge")
+        start, _, delays[name] = triggers[0]
+        crossing = start + delays[name]
 
         # the step in place at OUT's crossing
         supply_step, ground_step = expected[name]
