@@ -1,8 +1,9 @@
 * jitter noise: noise copy of the mirror and ramp node, RAMP held at V_trip
 * The jitter is an estimate from .noise, because ngspice has no periodic noise
-* analysis and its devices are silent in transient. The held ramp's noise voltage,
-* integrated from 1/(2 pi^2 T_ramp) upward, is divided by the ramp slope at the
-* trip point that benches/jitter.sp measures on the whole macro.
+* analysis and its devices are silent in transient. The held ramp's noise spectrum,
+* integrated from 1/(2 pi^2 T_ramp) upward and over the whole spectrum with the ramp's
+* window 4 sin^2(pi f T_ramp), is divided by the ramp slope at the trip point that
+* benches/jitter.sp measures on the whole macro.
 .param code=16
 .param vhold=0.9
 .func trimbit(c, k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
@@ -44,7 +45,9 @@ RNDISB ndisb_src ndis_b 1k
 XNTRIP nramp ntrip vdd 0 trip_inverter
 XNLOAD vdd vdd ntrip nload_pre_b nload_dis nload_dis_b nload_latched vdd 0 trigger_control
 
-* RAMP held through 1 kH, a short at DC and open across the band
+* RAMP held through 1 kH, a short at DC and open above about 12 kHz with the ramp's
+* capacitance; the window integral has stopped moving well above that (the bench
+* checks the decade above the spectrum's start)
 VNHOLD nhold 0 dc {vhold} ac 1
 LNHOLD nhold nramp 1k
 

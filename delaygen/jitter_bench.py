@@ -2,6 +2,8 @@
 
 signoff runs this once per corner. The trim runs at 1.8 V and 27 C on the same netlist; the
 estimate runs at the corner's own supply and temperature, at the trimmed code and at code 16.
+The held ramp's noise spectrum is integrated over the band from 1/(2 pi^2 T_ramp) upward and
+over the whole spectrum with the ramp's window 4 sin^2(pi f T_ramp); the jitter is the larger.
 """
 import os
 import re
@@ -14,7 +16,10 @@ RAMP_TEMPLATE = "benches/jitter.sp"
 NOISE_TEMPLATE = "benches/jitter_noise.sp"
 TRIM_VDD, TRIM_TEMP = "1.8", "27"
 REFERENCE_CODE = 16
-BAND_TOP_HZ = 10e9
+# the spectrum runs from where the window integral has long stopped moving (the bench
+# checks the decade above the start) to where the held node's noise has fallen away
+SPECTRUM_FROM_HZ = 100
+SPECTRUM_TO_HZ = 10e9
 CODE_PARAM = re.compile(r"^\.param code=(\d+)$", re.M)
 
 
@@ -64,27 +69,29 @@ def trimmed_code(context):
     return code
 
 
-def estimate(ramp, ramp_recipe, copy, vtrip, code):
-    """Ramp time, slope, integrated noise, resistor share and jitter at one code, in SI units."""
+def estimate(ramp, ramp_recipe, copy, vtrip, code, groups):
+    """Ramp time, slope, both noise integrals, their split by device group and the jitter at one code, in SI units."""
     text = ramp.run([f"set vtrip = {vtrip:.7g}"] + ramp_recipe, code)
     figures = ngspice.read_figures(text, ["t_ramp_ns", "slope_v_per_ns"])
     ramp_s, slope = figures["t_ramp_ns"] * 1e-9, figures["slope_v_per_ns"] * 1e9
 
-    # RAMP held at V_trip, over the band that a ramp of ramp_s integrates
-    rawfile = f"noise2_code{code:02d}.raw"
+    # spectrum of RAMP held at V_trip, every device's part with it
+    rawfile = f"noise1_code{code:02d}.raw"
     path = os.path.join(copy.folder, rawfile)
     if os.path.exists(path):
         os.remove(path)
-    copy.run(["save all", f"noise v(nramp) vnhold dec 20 {noise.band_start(ramp_s):.6e} {BAND_TOP_HZ:.0e} 1",
-              "setplot noise2", "set filetype=ascii", f"write {rawfile}"], code, vhold=f"{vtrip:.7g}")
-    integrated = noise.read_integrated(path)
-    share = noise.resistor_share(integrated)
-    noise_v = integrated["onoise_total"]
-    return dict(ramp_s=ramp_s, slope=slope, noise_v=noise_v, share=share, rms_s=noise.rms_jitter(noise_v, slope))
+    copy.run(["save all", f"noise v(nramp) vnhold dec 20 {SPECTRUM_FROM_HZ:g} {SPECTRUM_TO_HZ:.0e} 1",
+              "setplot noise1", "set filetype=ascii", f"write {rawfile}"], code, vhold=f"{vtrip:.7g}")
+    return dict(noise.jitter_estimate(path, groups, ramp_s, slope, SPECTRUM_FROM_HZ), ramp_s=ramp_s, slope=slope)
 
 
 def run(root, header, netlist, folder, temp):
     """Trimmed code, V_trip and the estimates by code."""
+    try:
+        with open(netlist) as handle:
+            groups = noise.mirror_groups(handle.read())
+    except OSError as error:
+        raise noise.NoiseError(f"cannot read {netlist}: {error}") from None
     context = trim_bench.bench_context(root, header, netlist, folder)
     templates = {}
     for path in (RAMP_TEMPLATE, NOISE_TEMPLATE):
@@ -102,10 +109,10 @@ def run(root, header, netlist, folder, temp):
         with CodeSession(ramp_deck, folder, "jitter_ramp", temp) as ramp, \
                 CodeSession(noise_deck, folder, "jitter_noise", temp) as copy:
             vtrip = ngspice.read_figures(copy.run(trip_recipe), ["vtrip_v"])["vtrip_v"]
-            results = {REFERENCE_CODE: estimate(ramp, ramp_recipe, copy, vtrip, REFERENCE_CODE)}
+            results = {REFERENCE_CODE: estimate(ramp, ramp_recipe, copy, vtrip, REFERENCE_CODE, groups)}
             code = trimmed.result()
             if code not in results:
-                results[code] = estimate(ramp, ramp_recipe, copy, vtrip, code)
+                results[code] = estimate(ramp, ramp_recipe, copy, vtrip, code, groups)
     return code, vtrip, results
 
 
@@ -125,9 +132,18 @@ def main():
     for suffix, result in (("", results[code]), (f"_code{REFERENCE_CODE}", results[REFERENCE_CODE])):
         print(f"t_ramp{suffix}_ns = {result['ramp_s'] * 1e9:.5f}")
         print(f"slope{suffix}_v_per_ns = {result['slope'] * 1e-9:.6f}")
-        print(f"noise{suffix}_uv = {result['noise_v'] * 1e6:.3f}")
+        print(f"noise_band{suffix}_uv = {result['band_v'] * 1e6:.3f}")
+        print(f"noise_window{suffix}_uv = {result['window_v'] * 1e6:.3f}")
+        print(f"window_moves{suffix}_pct = {result['moved'] * 100:.3g}")
         print(f"resistor_share{suffix}_pct = {result['share'] * 100:.5g}")
+        print(f"rms_band{suffix}_ps = {result['rms_band_s'] * 1e12:.5f}")
+        print(f"rms_window{suffix}_ps = {result['rms_window_s'] * 1e12:.5f}")
         print(f"rms{suffix}_ps = {result['rms_s'] * 1e12:.5f}")
+    # the noise power by device group at the trimmed code, in each integral
+    for group in noise.GROUPS:
+        band, window = results[code]["split"][group]
+        print(f"share_band_{group}_pct = {band * 100:.4g}")
+        print(f"share_window_{group}_pct = {window * 100:.4g}")
     return 0
 
 

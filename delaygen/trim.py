@@ -1,6 +1,6 @@
 """Production trim of the delay generator.
 
-The tester measures the delay at two codes, fits t_d = a + b / (48 + code),
+The tester measures the delay at two codes, fits t_d = a + b / (50 + code),
 and programs the code whose predicted delay lies nearest the 5.0 ns target.
 The same procedure drives the trim bench, through its own measure function.
 """
@@ -9,7 +9,7 @@ import math
 import sys
 import time
 
-BASE_UNITS = 48
+BASE_UNITS = 50
 CODES = range(32)
 PROBE_CODES = (8, 24)
 TARGET_NS = 5.0
@@ -32,7 +32,7 @@ def checked_delay(value, code):
 
 
 def fit(points):
-    """Solve a and b of t_d = a + b / (48 + code) through two (code, delay_ns) points."""
+    """Solve a and b of t_d = a + b / (50 + code) through two (code, delay_ns) points."""
     if len(points) != 2:
         raise TrimError(f"the fit takes exactly two points, got {len(points)}")
     (code_1, delay_1), (code_2, delay_2) = points

@@ -70,8 +70,8 @@ erase labels
 set row_x 3.0
 set mirror_x 9.0
 set mirror_y 15.5
-set mirror_w 42.14
-set mirror_h 45.7
+set mirror_w 41.51
+set mirror_h 47.8
 set width [expr {$mirror_x + $mirror_w}]
 set top_y [expr {$mirror_y + $mirror_h}]
 set height [expr {$top_y + 2.0}]
@@ -136,7 +136,7 @@ stack 41.07 5.2 m4
 wire m4 41.07 0.2 41.07 5.2
 
 # EN from the control up over the mirror to its own pad at the top edge
-set pad_y [expr {$mirror_y + 45.25}]
+set pad_y [expr {$mirror_y + 47.35}]
 set en_y [expr {$top_y + 1.0}]
 stack 28.37 3.2 m4
 wire m4 28.37 3.2 28.37 $en_y
@@ -147,7 +147,7 @@ stack 11.65 $pad_y m4
 wire m4 11.65 $pad_y 11.65 [expr {$height - 0.2}]
 
 # IREF and TRIM straight up from the mirror's pads
-foreach {name x} {IREF 40.63 TRIM4 23.765 TRIM3 12.765 TRIM2 14.965 TRIM1 17.165 TRIM0 19.365} {
+foreach {name x} {IREF 40.0 TRIM4 23.765 TRIM3 12.765 TRIM2 14.965 TRIM1 17.165 TRIM0 19.365} {
     stack $x $pad_y m4
     wire m4 $x $pad_y $x [expr {$height - 0.2}]
     set pad_x($name) $x

@@ -5,7 +5,7 @@ set map {
     DDDDDDDDDDDDDDDDDDDDD
     DRB4BBB3BB2BB3BBB4BRD
     DBRB4BRB43134BRB4BRBD
-    DBRB4BRB42024BRB4BRBD
+    DBBB4BRB42024BRB4BBBD
     DBRB4BRB43134BRB4BRBD
     DRB4BBB3BB2BB3BBB4BRD
     DDDDDDDDDDDDDDDDDDDDD
@@ -32,8 +32,8 @@ proc label_at {name layer x1 y1 x2 y2} {
 }
 
 # array pitch and origin
-set pitch_x 1.2
-set pitch_y 5.65
+set pitch_x 1.17
+set pitch_y 5.95
 set array_x 1.9
 set array_y 0.8
 set columns [string length [lindex $map 0]]
@@ -51,23 +51,32 @@ set trunk_x0 [expr {$array_right + 0.8}]
 proc line_y {index} { return [expr {0.44 + 0.44 * $index}] }
 proc trunk_x {net} { return [expr {$::trunk_x0 + 0.40 * [lsearch $::trunks $net]}] }
 
+# unit heights: mirror gate top, cascode gate bottom, unit top
+set gate_top 4.69
+set cascode_y 5.09
+set unit_top 5.68
+proc cascode_level {y offset} { return [expr {$y + $::cascode_y + $offset}] }
+
 # unit devices: mirror below, cascode above, all in one diffusion strip
+# The cascode gate widens to 0.08 past its contact above and below (licon.8a), so its
+# right end needs only 0.05 and the unit fits the 1.17 um pitch.
 proc unit {x y} {
-    rect ndiff [expr {$x + 0.15}] $y [expr {$x + 0.65}] [expr {$y + 4.54}]
-    rect ndiff [expr {$x + 0.15}] [expr {$y + 4.54}] [expr {$x + 0.57}] [expr {$y + 5.38}]
-    rect ndc [expr {$x + 0.315}] [expr {$y + 0.06}] [expr {$x + 0.485}] [expr {$y + 0.23}]
-    rect mcon [expr {$x + 0.315}] [expr {$y + 0.06}] [expr {$x + 0.485}] [expr {$y + 0.23}]
-    rect poly [expr {$x + 0.02}] [expr {$y + 4.79}] [expr {$x + 1.01}] [expr {$y + 5.09}]
-    rect pc [expr {$x + 0.76}] [expr {$y + 4.855}] [expr {$x + 0.93}] [expr {$y + 5.025}]
-    rect ndc [expr {$x + 0.275}] [expr {$y + 5.145}] [expr {$x + 0.445}] [expr {$y + 5.315}]
+    rect ndiff [expr {$x + 0.15}] $y [expr {$x + 0.57}] [expr {$y + $::unit_top}]
+    rect ndc [expr {$x + 0.275}] [expr {$y + 0.06}] [expr {$x + 0.445}] [expr {$y + 0.23}]
+    rect mcon [expr {$x + 0.275}] [expr {$y + 0.06}] [expr {$x + 0.445}] [expr {$y + 0.23}]
+    rect poly [expr {$x + 0.02}] [cascode_level $y 0] [expr {$x + 0.98}] [cascode_level $y 0.30]
+    rect poly [expr {$x + 0.71}] [cascode_level $y -0.015] [expr {$x + 0.98}] [cascode_level $y 0.315]
+    rect pc [expr {$x + 0.76}] [cascode_level $y 0.065] [expr {$x + 0.93}] [cascode_level $y 0.235]
+    rect ndc [expr {$x + 0.275}] [cascode_level $y 0.355] [expr {$x + 0.445}] [cascode_level $y 0.525]
 }
 
 # every terminal of a dummy on the VSS strip
 proc dummy_ties {x y} {
-    rect li [expr {$x + 0.76}] [expr {$y + 0.06}] [expr {$x + 0.93}] [expr {$y + 5.395}]
-    rect ndc [expr {$x + 0.275}] [expr {$y + 4.455}] [expr {$x + 0.445}] [expr {$y + 4.625}]
-    rect li [expr {$x + 0.195}] [expr {$y + 4.455}] [expr {$x + 0.93}] [expr {$y + 4.625}]
-    rect li [expr {$x + 0.195}] [expr {$y + 5.145}] [expr {$x + 0.93}] [expr {$y + 5.315}]
+    set middle [expr {$y + ($::gate_top + $::cascode_y) / 2}]
+    rect li [expr {$x + 0.76}] [expr {$y + 0.06}] [expr {$x + 0.93}] [cascode_level $y 0.605]
+    rect ndc [expr {$x + 0.275}] [expr {$middle - 0.085}] [expr {$x + 0.445}] [expr {$middle + 0.085}]
+    rect li [expr {$x + 0.195}] [expr {$middle - 0.085}] [expr {$x + 0.93}] [expr {$middle + 0.085}]
+    rect li [expr {$x + 0.195}] [cascode_level $y 0.355] [expr {$x + 0.93}] [cascode_level $y 0.525]
 }
 
 # mirror gate contact in the gap right of a unit, under the VB line
@@ -77,10 +86,10 @@ proc band_contact {x y} {
 }
 
 proc iout_drain {x y} {
-    rect li [expr {$x + 0.275}] [expr {$y + 5.06}] [expr {$x + 0.445}] [expr {$y + 5.40}]
-    rect mcon [expr {$x + 0.275}] [expr {$y + 5.145}] [expr {$x + 0.445}] [expr {$y + 5.315}]
-    rect m1 [expr {$x + 0.23}] [expr {$y + 5.07}] [expr {$x + 0.49}] [expr {$y + 5.39}]
-    rect via1 [expr {$x + 0.23}] [expr {$y + 5.10}] [expr {$x + 0.49}] [expr {$y + 5.36}]
+    rect li [expr {$x + 0.275}] [cascode_level $y 0.27] [expr {$x + 0.445}] [cascode_level $y 0.61]
+    rect mcon [expr {$x + 0.275}] [cascode_level $y 0.355] [expr {$x + 0.445}] [cascode_level $y 0.525]
+    rect m1 [expr {$x + 0.23}] [cascode_level $y 0.28] [expr {$x + 0.49}] [cascode_level $y 0.60]
+    rect via1 [expr {$x + 0.23}] [cascode_level $y 0.31] [expr {$x + 0.49}] [cascode_level $y 0.57]
 }
 
 # array
@@ -95,7 +104,7 @@ for {set index 0} {$index < $rows} {incr index} {
     rect m1 0.95 [expr {$y + 0.03}] [expr {$array_right - 0.6}] [expr {$y + 0.26}]
 
     # mirror gates: one band per row, split from the dummies at the ends
-    set band_top [expr {$y + 4.29}]
+    set band_top [expr {$y + $gate_top}]
     set band_bottom [expr {$y + 0.29}]
     if {$active} {
         rect poly [expr {$array_x - 0.26}] $band_bottom [expr {$array_x + 0.78}] $band_top
@@ -104,9 +113,9 @@ for {set index 0} {$index < $rows} {incr index} {
         rect poly [expr {$array_x + $pitch_x + 0.02}] $band_bottom \
             [expr {$array_x + ($columns - 2) * $pitch_x + 0.78}] $band_top
         rect poly [expr {$array_x + ($columns - 1) * $pitch_x + 0.02}] $band_bottom \
-            [expr {$array_x + $columns * $pitch_x - 0.065}] $band_top
+            [expr {$array_x + ($columns - 1) * $pitch_x + 1.135}] $band_top
     } else {
-        rect poly [expr {$array_x + 0.02}] $band_bottom [expr {$array_x + $columns * $pitch_x - 0.065}] $band_top
+        rect poly [expr {$array_x + 0.02}] $band_bottom [expr {$array_x + ($columns - 1) * $pitch_x + 1.135}] $band_top
     }
 
     set last_iout -1
@@ -127,13 +136,13 @@ for {set index 0} {$index < $rows} {incr index} {
         # cascode gate down to its line, one contact
         set line [lsearch $lines [dict get $group_line $group]]
         set line_bottom [expr {$y + [line_y $line]}]
-        rect li [expr {$x + 0.76}] [expr {$line_bottom + 0.045}] [expr {$x + 0.93}] [expr {$y + 5.105}]
+        rect li [expr {$x + 0.76}] [expr {$line_bottom + 0.045}] [expr {$x + 0.93}] [cascode_level $y 0.315]
         rect mcon [expr {$x + 0.76}] [expr {$line_bottom + 0.045}] [expr {$x + 0.93}] [expr {$line_bottom + 0.215}]
         rect m1 [expr {$x + 0.70}] [expr {$line_bottom + 0.015}] [expr {$x + 0.99}] [expr {$line_bottom + 0.245}]
 
         # drain to VB on the lowest line, or up to the IOUT row line
         if {$group eq "R"} {
-            rect li [expr {$x + 0.275}] [expr {$y + 0.485}] [expr {$x + 0.445}] [expr {$y + 5.395}]
+            rect li [expr {$x + 0.275}] [expr {$y + 0.485}] [expr {$x + 0.445}] [cascode_level $y 0.605]
             rect mcon [expr {$x + 0.275}] [expr {$y + 0.485}] [expr {$x + 0.445}] [expr {$y + 0.655}]
             rect m1 [expr {$x + 0.215}] [expr {$y + 0.455}] [expr {$x + 0.505}] [expr {$y + 0.685}]
         } else {
@@ -160,11 +169,11 @@ for {set index 0} {$index < $rows} {incr index} {
 
     # IOUT row line on met2, out to the trunk at the left edge
     set right [expr {$array_x + $last_iout * $pitch_x + 0.52}]
-    rect m2 0.25 [expr {$y + 5.10}] $right [expr {$y + 5.36}]
+    rect m2 0.25 [cascode_level $y 0.31] $right [cascode_level $y 0.57]
 }
 
 # substrate taps at both sides of the array
-set array_top [expr {$array_y + ($rows - 1) * $pitch_y + 5.38}]
+set array_top [expr {$array_y + ($rows - 1) * $pitch_y + $unit_top}]
 proc tap_column {left bottom top} {
     set right [expr {$left + 0.31}]
     rect psd $left $bottom $right $top
@@ -350,7 +359,7 @@ rect m2 [expr {$iref_x - 0.22}] [by 4.45] [expr {$iref_x + 0.48}] [by 5.15]
 label_at IREF m2 [expr {$iref_x - 0.22}] [by 4.45] [expr {$iref_x + 0.48}] [by 5.15]
 
 # IOUT trunk down to its pad at the lower left
-set iout_top [expr {$top_row + 5.36}]
+set iout_top [cascode_level $top_row 0.57]
 rect m2 0.25 0.8 0.55 $iout_top
 rect m2 0.1 0.8 0.9 1.6
 label_at IOUT m2 0.1 0.8 0.9 1.6
@@ -371,7 +380,7 @@ rect via1 [expr {$resistor_x + 0.045}] 0.95 [expr {$resistor_x + 0.305}] 1.21
 # decoupling MOSCAPs on VB, gate over VSS diffusion
 set cap_right [expr {$cap_x + 7.58}]
 set bottom 1.36
-foreach {net count w} {VB 4 6} {
+foreach {net count w} {VB 3 6} {
     set first $bottom
     for {set index 0} {$index < $count} {incr index} {
         set top [expr {$bottom + $w}]

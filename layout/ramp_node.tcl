@@ -5,7 +5,7 @@ set width 9.6
 source [file join [file dirname [info script]] row_cell.tcl]
 
 # devices: capacitor and steering pair in the substrate, precharge switch in the well
-device cap nfet_01v8 3.09 1.4 w 0.42 l 3.8 nf 1 topc 1 botc 0
+device cap nfet_01v8 3.09 1.55 w 0.72 l 3.8 nf 1 topc 1 botc 0
 device steer nfet_01v8_lvt 6.7 4.3 w 6 l 0.15 nf 2
 device precharge pfet_01v8 5.98 9.98 w 2 l 0.15 nf 1 topc 1 botc 0
 
@@ -17,7 +17,7 @@ rect m1 0.93 0 1.16 1.2
 rect m1 5.02 0 5.25 1.2
 
 # RAMP: capacitor gate, DIS drain, precharge drain, then met2 to its pad
-rect li 4.6 1.7 6.305 1.95
+rect li 4.6 2.0 6.305 2.25
 rect m1 6.105 7.3 6.335 8.8
 rect m1 6.09 4.11 6.35 4.49
 rect via1 6.09 4.17 6.35 4.43
@@ -56,10 +56,12 @@ pad DIS_B 8.8 7.9
 # MIM capacitor over the devices
 # The plate reaches 0.24 um past the left edge, because unrelated met3 must stay
 # 1.34 um from capm (capm.11, capm.2b) and the macro puts met3 on the pads at x 8.8.
-rect m3 -0.24 2.86 7.34 10.44
-rect mimcap -0.1 3.0 7.2 10.3
-rect mimcc 0.1 3.2 7.0 10.1
-rect m4 0.0 3.1 7.1 10.2
+# Its top edge must stay under y 11.0 for the same reason, since the macro's met3 on IOUT
+# starts at y 12.35.
+rect m3 -0.24 2.16 7.34 10.99
+rect mimcap -0.1 2.3 7.2 10.85
+rect mimcc 0.1 2.5 7.0 10.65
+rect m4 0.0 2.4 7.1 10.75
 
 # top plate down to the RAMP pad
 rect m4 7.0 3.55 9.05 4.05
@@ -68,7 +70,7 @@ rect via3 8.64 3.64 8.96 3.96
 rect via2 8.66 4.16 8.94 4.44
 
 # bottom plate up to the VDD rail
-rect m3 0 10.3 0.8 13.98
+rect m3 0 10.85 0.8 13.98
 rect via2 0.26 12.96 0.54 13.24
 rect m2 0.1 12.85 0.7 13.98
 rect via1 0.27 13.63 0.53 13.89

@@ -102,7 +102,7 @@ def trim_run(fake_root, monkeypatch):
 def test_trim_bench(trim_run, capsys):
     assert trim_bench.main() == 0
     figures = ngspice.read_figures(capsys.readouterr().out, ["code", "delay_ns", "probe_8_ns", "probe_24_ns"])
-    # a + b / (48 + code) through 4.6 ns at 8 and 3.8 ns at 24 is nearest 5.0 ns at code 2
+    # a + b / (50 + code) through 4.6 ns at 8 and 3.8 ns at 24 is nearest 5.0 ns at code 2
     assert figures["probe_8_ns"] == pytest.approx(4.6, abs=0.005)
     assert figures["probe_24_ns"] == pytest.approx(3.8, abs=0.005)
     assert figures["code"] == 2

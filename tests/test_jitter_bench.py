@@ -24,10 +24,19 @@ RRAMP RAMP VSS 1meg
 .ends delay_generator
 """
 
-# the held ramp sees 100k in the mirror and 300k in the ramp node on 100 fF; V_trip is 0.8 V
+# the held ramp sees 100k in the mirror and 300k in the ramp node on 100 fF; V_trip is 0.8 V.
+# The mirror's one reference and one output pair let the bench find its device groups; the
+# output cascode's gate is at VSS, so the pair is off and silent and the known answer stays
+# that of the two resistors.
 LEAVES = """* stand-in leaves for the noise copy
+.model nunit nmos level=1 vto=0.5 kp=100u
 .subckt mirror_trim IREF IOUT EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 RBIAS IOUT VSS 100k
+RB IREF VB 10k
+MREFC VB IREF MIDR VSS nunit W=1u L=1u
+MREFU MIDR VB VSS VSS nunit W=1u L=1u
+MOUTC IOUT VSS MIDO VSS nunit W=1u L=1u
+MOUTU MIDO VB VSS VSS nunit W=1u L=1u
 .ends mirror_trim
 .subckt ramp_node RAMP IOUT PRE_B DIS DIS_B VDD VSS
 VSWITCH RAMP IOUT 0
@@ -52,14 +61,17 @@ def slope_v_per_ns(code):
 
 
 def known_rms_ps(code):
-    """Integrated thermal noise of the two resistors on the capacitor, from the ramp's band to 10 GHz."""
+    """Thermal noise of the two resistors on the capacitor, by the band (from the ramp's band to
+    10 GHz) and by the window (2 kT/C (1 - exp(-T/tau)) over the whole spectrum), in ps."""
     ramp_s = (1.8 - 0.8) / (slope_v_per_ns(code) * 1e9)
     low = 1 / (2 * math.pi ** 2 * ramp_s)
     tau = R_MIRROR * R_RAMP / (R_MIRROR + R_RAMP) * C_RAMP
     kelvin = 27 + 273.15
-    variance = 2 * BOLTZMANN * kelvin / (math.pi * C_RAMP) * (math.atan(2 * math.pi * 10e9 * tau)
-                                                             - math.atan(2 * math.pi * low * tau))
-    return math.sqrt(variance) / (slope_v_per_ns(code) * 1e9) * 1e12
+    band = 2 * BOLTZMANN * kelvin / (math.pi * C_RAMP) * (math.atan(2 * math.pi * 10e9 * tau)
+                                                         - math.atan(2 * math.pi * low * tau))
+    window = 2 * BOLTZMANN * kelvin / C_RAMP * (1 - math.exp(-ramp_s / tau))
+    slope = slope_v_per_ns(code) * 1e9
+    return math.sqrt(band) / slope * 1e12, math.sqrt(window) / slope * 1e12
 
 
 @pytest.fixture
@@ -79,8 +91,11 @@ def jitter_run(tmp_path, monkeypatch):
     return tmp_path
 
 
-NAMES = ["code", "vtrip_v", "t_ramp_ns", "slope_v_per_ns", "rms_ps", "resistor_share_pct", "t_ramp_code16_ns",
-         "slope_code16_v_per_ns", "rms_code16_ps", "resistor_share_code16_pct", "noise_uv", "noise_code16_uv"]
+SPLIT = [f"share_{integral}_{group}_pct" for integral in ("band", "window")
+         for group in ("output", "reference", "cascode", "resistor", "flicker", "rest")]
+NAMES = ["code", "vtrip_v"] + [f"{name}{suffix}_{unit}" for suffix in ("", "_code16") for name, unit in (
+    ("t_ramp", "ns"), ("slope", "v_per_ns"), ("rms", "ps"), ("rms_band", "ps"), ("rms_window", "ps"),
+    ("resistor_share", "pct"), ("noise_band", "uv"), ("noise_window", "uv"), ("window_moves", "pct"))] + SPLIT
 
 
 def test_jitter_bench(jitter_run, capsys):
@@ -91,9 +106,18 @@ def test_jitter_bench(jitter_run, capsys):
     for code, suffix in ((2, ""), (16, "_code16")):
         assert figures[f"slope{suffix}_v_per_ns"] == pytest.approx(slope_v_per_ns(code), rel=1e-3)
         assert figures[f"t_ramp{suffix}_ns"] == pytest.approx(1.0 / slope_v_per_ns(code), abs=1e-3)
-        assert figures[f"rms{suffix}_ps"] == pytest.approx(known_rms_ps(code), rel=0.01)
+        band, window = known_rms_ps(code)
+        assert figures[f"rms_band{suffix}_ps"] == pytest.approx(band, rel=0.01)
+        assert figures[f"rms_window{suffix}_ps"] == pytest.approx(window, rel=0.01)
+        # the window is the larger here: the RC's corner lies inside the band
+        assert figures[f"rms{suffix}_ps"] == figures[f"rms_window{suffix}_ps"] > band * 1.05
         # the mirror's 100k carries 300k / 400k of the noise power
         assert figures[f"resistor_share{suffix}_pct"] == pytest.approx(75, abs=0.1)
+    # the split at the trimmed code: the resistors, and the ramp node's 300k as the rest
+    for integral in ("band", "window"):
+        assert figures[f"share_{integral}_resistor_pct"] == pytest.approx(75, abs=0.1)
+        assert figures[f"share_{integral}_rest_pct"] == pytest.approx(25, abs=0.1)
+        assert sum(figures[name] for name in SPLIT if f"_{integral}_" in name) == pytest.approx(100, abs=0.01)
 
 
 def test_jitter_bench_fails_when_the_ramp_never_trips(jitter_run):
@@ -110,8 +134,13 @@ def test_jitter_bench_fails_on_a_missing_or_garbled_figure(jitter_run, printed):
     assert jitter_bench.main() == 1
 
 
-def test_jitter_bench_fails_without_the_mirror_resistor(jitter_run):
-    (jitter_run / "cells.spice").write_text(LEAVES.replace("RBIAS IOUT VSS 100k", "GBIAS IOUT VSS IOUT VSS 10u"))
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("RBIAS IOUT VSS 100k", "GBIAS IOUT VSS IOUT VSS 10u").replace("RB IREF VB 10k",
+                                                                                           "VB IREF VB 0"),
+    lambda text: text.replace("MOUTC IOUT", "MOUTC OTHER"),
+])
+def test_jitter_bench_fails_without_the_mirror_resistor_or_output_pair(jitter_run, edit):
+    (jitter_run / "cells.spice").write_text(edit(LEAVES))
     assert jitter_bench.main() == 1
 
 

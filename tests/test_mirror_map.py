@@ -4,7 +4,7 @@ import re
 import pytest
 
 SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "layout" / "mirror_trim.tcl"
-COUNTS = {"R": 16, "B": 48, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16}
+COUNTS = {"R": 14, "B": 50, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16}
 
 
 def read_map(text):

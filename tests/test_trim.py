@@ -4,27 +4,27 @@ import pytest
 
 from delaygen import trim
 
-# 0.65 ns fixed plus 180 fF x 0.9 V over (48 + code) x 0.625 uA
+# 0.65 ns fixed plus 180 fF x 0.9 V over (50 + code) x 0.625 uA
 A_NS, B_NS = 0.65, 259.2
 
 
 def curve(code):
-    return A_NS + B_NS / (48 + code)
+    return A_NS + B_NS / (50 + code)
 
 
-def test_known_curve_trims_to_code_12():
+def test_known_curve_trims_to_code_10():
     code, a, b = trim.trim(curve)
-    assert code == 12
+    assert code == 10
     assert a == pytest.approx(A_NS, abs=1e-9)
     assert b == pytest.approx(B_NS, rel=1e-9)
 
 
 def test_slower_part_takes_a_higher_code():
-    code, _, _ = trim.trim(lambda c: A_NS + 2 * B_NS / (48 + c), target=trim.TARGET_NS)
+    code, _, _ = trim.trim(lambda c: A_NS + 2 * B_NS / (50 + c), target=trim.TARGET_NS)
     assert code == 31
-    # 1.2 x slower ramp: 4.970 ns at code 24 against 5.031 ns at code 23
-    code, _, _ = trim.trim(lambda c: A_NS + 1.2 * B_NS / (48 + c))
-    assert code == 24
+    # 1.2 x slower ramp: 4.970 ns at code 22 against 5.031 ns at code 21
+    code, _, _ = trim.trim(lambda c: A_NS + 1.2 * B_NS / (50 + c))
+    assert code == 22
 
 
 def test_fit_is_independent_of_point_order():
@@ -57,5 +57,5 @@ def test_missing_or_garbled_delay_fails(bad):
 
 def test_command_line(capsys):
     assert trim.main([str(curve(8)), str(curve(24))]) == 0
-    assert "code = 12" in capsys.readouterr().out
+    assert "code = 10" in capsys.readouterr().out
     assert trim.main(["5.3", "garbled"]) == 1

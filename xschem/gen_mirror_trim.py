@@ -18,8 +18,9 @@ PINS = [
     ("iopin", "VSS"),
 ]
 
-# unit sizes
-MIRROR_W, MIRROR_L = 0.5, 4
+# Narrow, long units run at a higher inversion level, which lowers their gm/I and the
+# channel noise per unit of current.
+MIRROR_W, MIRROR_L = 0.42, 4.4
 
 # Keep the cascode gate small. A trim write charges its line from VC, and the
 # dip on VC reaches IOUT through VB until R x C(VC) has passed.
@@ -27,7 +28,9 @@ CASCODE_W, CASCODE_L = 0.42, 0.3
 
 # bias
 BIAS_RES_L = 35
-VB_CAP_W, VB_CAP_L, VB_CAP_COUNT = 6, 7, 4
+# Three decaps only. With the long units VB already settles slowly, and a fourth
+# decap stretches the wake-up at slow.
+VB_CAP_W, VB_CAP_L, VB_CAP_COUNT = 6, 7, 3
 
 # VC carries no decap of its own. EN or a write charges the cascode lines from VC, and
 # VC recovers with C(VC) (R + 1/gm), so a decap there only stretches the wake-up.
@@ -40,7 +43,8 @@ SWITCH_N_W, SWITCH_P_W, SWITCH_L = 0.42, 0.42, 0.15
 VC = "IREF"
 
 # branch name, units, cascode gate line, drain net
-BRANCHES = [("ref", 16, VC, "VB"), ("base", 48, "line_base", "IOUT")]
+# Code 16 turns on 66 units, so IOUT is 66 / 14 of IREF.
+BRANCHES = [("ref", 14, VC, "VB"), ("base", 50, "line_base", "IOUT")]
 BRANCHES += [(f"bit{k}", 2 ** k, f"line_bit{k}", "IOUT") for k in range(5)]
 
 ROW_UNITS = 16
@@ -126,17 +130,17 @@ def draw_units(sheet):
             sheet.fet("nfet", f"Mcascode_{branch}{index}", x, y, CASCODE_W, CASCODE_L,
                       drain, line, middle, "VSS", "small gate: trim writes barely move VC")
             sheet.fet("nfet", f"Mmirror_{branch}{index}", x, y + 140, MIRROR_W, MIRROR_L,
-                      middle, "VB", "VSS", "VSS", "L=4u, Vov 0.2 V: matching, low noise")
+                      middle, "VB", "VSS", "VSS", "0.42/4.4: low gm/I, low channel noise")
     return row * ROW_PITCH_Y
 
 
 def draw_bias(sheet, top):
     sheet.text("bias: IREF (VC) through the resistor into VB", 0, top - 90, 0.3)
     sheet.resistor("Rbias", 0, top, BIAS_RES_L, VC, "VB", "VSS",
-                   "36k: mirror Vds near 0.35 V")
+                   "36k: mirror Vds near 0.42 V")
     for index in range(VB_CAP_COUNT):
         sheet.fet("nfet", f"Mdecap_vb{index}", 200 + index * UNIT_PITCH_X, top, VB_CAP_W, VB_CAP_L,
-                  "VSS", "VB", "VSS", "VSS", "4 x 42um2: over 1 pF on VB")
+                  "VSS", "VB", "VSS", "VSS", "3 x 42um2: filters VB, short wake-up")
 
 
 def draw_gating(sheet, top):

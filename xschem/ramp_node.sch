@@ -13,7 +13,7 @@ C {iopin.sym} 60 -250 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 60 -220 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M1
 L=3.8
-W=0.42
+W=0.72
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,7 +29,8 @@ C {lab_pin.sym} 320 -330 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 280 -300 0 0 {name=l12 lab=RAMP}
 C {lab_pin.sym} 320 -270 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 320 -300 0 1 {name=l14 lab=VSS}
-T {W=0.42 L=3.8: keeps the low Vth, 13 fF to VSS} 240 -240 0 0 0.2 0.2 {}
+T {W=0.72 L=3.8: 21 fF to VSS, sized with the MIM
+to hold its share, 97 mV inversion margin at slow} 240 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 0 {name=M2
 L=0.15
 W=2
@@ -87,7 +88,7 @@ C {lab_pin.sym} 1060 -300 0 0 {name=l42 lab=DIS_B}
 C {lab_pin.sym} 1100 -270 0 1 {name=l43 lab=IOUT}
 C {lab_pin.sym} 1100 -300 0 1 {name=l44 lab=VSS}
 T {matches M3, so IOUT holds still} 1020 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -300 0 0 {name=C1 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -300 0 0 {name=C1 model=cap_mim_m3_1 W=7.3 L=8.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1340 -330 0 1 {name=l51 lab=RAMP}
 C {lab_pin.sym} 1340 -270 0 1 {name=l52 lab=VDD}
-T {7.3 x 7.3, 112 fF: RAMP follows a VDD step} 1260 -240 0 0 0.2 0.2 {}
+T {7.3 x 8.55, 131 fF: RAMP follows a VDD step} 1260 -240 0 0 0.2 0.2 {}
