@@ -270,3 +270,61 @@ Checked in that reading and found sound: the recovery after a full trigger and a
 with EN low (20 nA at tt, 2.6 uA at fast with TRIG toggling at 50 MHz), and the wake-up, which the
 datasheet states. A trigger shorter than the delay followed by a 1 ns low phase leaves RAMP short
 of VDD and the next delay 1 to 10 % early, which the 8 ns high time of the TRIG pin excludes.
+
+A fifth reading took the one row of the specification still missed, the jitter stretch row at
+fast (H9), and read the plan's levers for it with short trials on copies of the extraction (Q4 to
+Q6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H9
+     - The jitter stretch row misses at fast: 5.26 ps at the trimmed code against 5 ps. About
+       73 % of the noise power is the output units' channel noise and 21 % the reference units'
+       noise on VB.
+     - the one row of the specification still missed
+     - More ramp current at the same delay (14 reference units instead of 16, 50 base units
+       instead of 48, the ramp capacitance scaled with it) and narrower, longer units (0.42 x
+       4.4 um instead of 0.5 x 4 um), chosen on the jitter and wake_settle benches together at
+       tt, slow and fast (``doc/notes/jitter-stretch_fast.rst``).
+     - ``jitter`` bench at every corner with the split by device group. On the redrawn macro the
+       larger integral gives 3.79, 2.98, 4.66, 3.65 and 3.83 ps at tt, slow, fast, sf and fs
+       (codes 14, 23, 7, 20 and 9), against 4.47, 3.43, 5.52, 4.30 and 4.50 ps before. The
+       output units still carry 72 to 76 % of the band's power and the reference units 17 to
+       20 %.
+   * - Q4
+     - Noise pushed below the band's lower edge 1/(2 pi^2 T_ramp) drops out of the band estimate,
+       while a ramp of length T still integrates it with the window 4 sin^2(pi f T). A lever
+       that moves noise down the spectrum, such as more decoupling on VB, is flattered.
+     - the estimate can be flattered by the lever meant to meet it
+     - The bench integrates the same spectrum both ways and the row reads the larger. The window
+       integral starts at 100 Hz, and the bench fails if starting a decade higher moves it by
+       0.1 % or more.
+     - ``jitter`` bench (``rms_band_ps``, ``rms_window_ps``, ``rms_ps`` and ``window_moves_pct``
+       at the trimmed code and at code 16). The window is the larger at tt, slow, sf and fs and
+       the band at fast, and the window moves by less than 0.00002 %. ``tests/test_noise.py``
+       checks a white spectrum against S T / (2 C^2), a spectrum below the band, the larger of the
+       two in both orders, and a missing or garbled rawfile.
+   * - Q5
+     - VB's recovery from the charge that trim writes and EN couple in sets wake-up and settle. 2.5
+       pF more on VB took settle to 205 ns at tt and wake-up at slow to 205 ns.
+     - a decoupling lever breaks the 200 ns rows and the trim search's wait
+     - No decoupling is added. Sizes are chosen on wake_settle beside jitter, and the longer
+       units with a fourth decap, which took wake-up at slow to 185 ns in trials, keep three.
+     - ``wake_settle`` at every corner: wake-up 165, 185, 145, 165 and 165 ns and settle 165,
+       165, 145, 145 and 165 ns on the redrawn macro. The trim search waits ten triggers (200 ns)
+       after a write and the Python procedure 200 ns, both above the settle.
+   * - Q6
+     - Units of L = 8 um give 3.9 ps at fast but grow the mirror to about 3,100 um2, past its own
+       2000 um2.
+     - would break the mirror's area row
+     - Not taken. The units are 0.42 x 4.4 um and the array pitch is 1.17 x 5.95 um, and the ramp
+       current rises by 18 % instead (about 7 uA of supply).
+     - ``mirror_trim`` row ``area``: 41.51 x 47.80 um, 1984 um2. ``supply_current`` 98.5 uA at tt
+       against 91.7 uA before.

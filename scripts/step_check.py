@@ -40,6 +40,11 @@ COUNTS = {"code", "pulse_errors", "triggers", "python_code", "code_difference"}
 # resolution of either part. TRIP parked near VSS is judged against its swing,
 # which RAMP parked at VDD gives.
 DIFFERENCES = {"hold_excess_ua": ("held_idd_ua", "rest_idd_ua"), "held_trip_max_v": ("held_ramp_min_v",)}
+# A figure that is itself a small relative change, held under a limit by its
+# bench, is judged against 0.1 % of that limit, in the figure's own unit: the
+# jitter bench fails when starting its window integral a decade higher moves it
+# by 0.1 % or more (delaygen.noise.SETTLED), and prints that move near 1e-5 %.
+LIMITED = {"window_moves_pct": 0.1}
 
 
 class CheckError(Exception):
@@ -164,7 +169,8 @@ def read_figures(text, where):
 # comparison
 
 def base_name(name):
-    return re.sub(r"_code\d+$", "", name)
+    """The name without its code (rms_code16_ps is rms_ps)."""
+    return re.sub(r"_code\d+(?=_|$)", "", name)
 
 
 def tolerance(name, reference, parts=None):
@@ -177,6 +183,8 @@ def tolerance(name, reference, parts=None):
         if missing:
             raise CheckError(f"{name} needs {', '.join(missing)} for its tolerance")
         return RELATIVE * max(abs(parts[part][-1]) for part in DIFFERENCES[base])
+    if base in LIMITED:
+        return RELATIVE * LIMITED[base]
     relative = RELATIVE * abs(reference)
     if base in SECONDS:
         return max(relative, TIME_FLOOR_S)
@@ -256,6 +264,8 @@ def record(root, benches, corners, steps, results, verdict):
              "zero, so it is held to 0.1 % of the larger of those two currents. "
              "The highest TRIP while a trigger is held (``held_trip_max_v``) sits near VSS, so it is held to 0.1 % "
              "of its swing, which the held ramp's level at VDD (``held_ramp_min_v``) gives. "
+             "The move of the jitter bench's window integral when it starts a decade higher (``window_moves_pct``) "
+             "sits near 1e-5 % and the bench fails it at 0.1 %, so it is held to 0.1 % of that limit. "
              "A value printed as nan (a trigger that gave no output edge) must be nan in both runs. "
              "A missing, failed or unreadable figure fails the check.", ""]
 

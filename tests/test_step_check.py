@@ -113,6 +113,15 @@ def test_parked_trip_judged_against_the_parked_ramp():
     assert not passes(reference, dict(reference, held_trip_max_v=2e-3))
 
 
+def test_window_move_judged_against_its_limit():
+    # the bench fails a move of 0.1 %, so the move is held to 1e-4 points, at any code
+    assert passes({"window_moves_pct": 8.88e-6}, {"window_moves_pct": 8.87e-6})
+    assert passes({"window_moves_code16_pct": 8.88e-6}, {"window_moves_code16_pct": 9.5e-5})
+    assert not passes({"window_moves_pct": 8.88e-6}, {"window_moves_pct": 2e-4})
+    assert not passes({"window_moves_code16_pct": 2e-4}, {"window_moves_code16_pct": 8.88e-6})
+    assert not passes({"window_moves_pct": 8.88e-6}, {"window_moves_pct": -2e-4})
+
+
 def test_difference_without_its_parts_is_a_problem():
     _, problems = check({"hold_excess_ua": 0.1}, {"hold_excess_ua": 0.1})
     assert problems

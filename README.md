@@ -5,9 +5,9 @@ the sampling pulse 5.0 ns after the trigger edge, after one production trim, fro
 and from -40 to 85 C, into the 200 fF column bus.
 
 The delay comes from a current-controlled ramp, not from a chain of gates. While TRIG is low the
-ramp node RAMP is precharged to VDD. It carries about 167 fF in all at tt: a MIM capacitor of
-112 fF to VDD, an nfet_01v8 gate capacitor to VSS, and the trip inverter's gates. When TRIG rises
-a cascoded NMOS mirror sinks I(code) = (48 + code) x 0.625 uA from RAMP, so RAMP falls at a
+ramp node RAMP is precharged to VDD. It carries about 196 fF in all at tt: a MIM capacitor of
+131 fF to VDD, an nfet_01v8 gate capacitor to VSS, and the trip inverter's gates. When TRIG rises
+a cascoded NMOS mirror sinks I(code) = (50 + code) x 0.714 uA from RAMP, so RAMP falls at a
 constant slope until the trip inverter switches near VDD/2. The trip sets a stop latch, which
 turns the discharge off at once (so the capacitor stays in inversion) and drives OUT high through
 the pulse shaper. OUT falls when TRIG falls. The delay is then about C (VDD - V_trip) / I plus a
@@ -57,7 +57,7 @@ at the left edge.
 The figures come from runs at the five corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R
 and C), fast (ff, 1.98 V, 85 C, low R and C), sf and fs (1.8 V, 27 C). The extracted, model and
 logic lines are from the sign-off run of this tree's `.ci/run`. The schematic lines and the
-model's mismatch lines were run on commit 67aa891, which has the same circuits, layout and
+model's mismatch lines were run on commit 226e07d, which has the same circuits, layout and
 benches. The datasheet (`doc/datasheet.md`) has the same figures by
 topic.
 
@@ -71,93 +71,100 @@ topic.
 
 | Row | Limit | Netlist | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Untrimmed delay at code 16 (ns) | 4.0 to 6.0, tt only | schematic | 4.49 | | | | |
-| | | extracted | 4.95 | | | | |
-| Trimmed delay at 1.8 V, 27 C (ns) | 4.9 to 5.1 | schematic | 5.04 | 5.02 | 5.02 | 5.00 | 5.03 |
-| | | extracted | 5.01 | 5.01 | 5.03 | 5.01 | 5.00 |
-| Code chosen by that trim | | schematic | 8 | 16 | 2 | 13 | 4 |
-| | | extracted | 15 | 24 | 8 | 21 | 10 |
-| Delay with that code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.1 to 5.9 | schematic | 4.52 to 5.58 | 4.55 to 5.51 | 4.47 to 5.60 | 4.52 to 5.52 | 4.50 to 5.62 |
-| | | extracted | 4.56 to 5.50 | 4.64 to 5.44 | 4.51 to 5.57 | 4.58 to 5.46 | 4.55 to 5.54 |
-| 50 mismatch samples, each trimmed at slow (ns) | 4.85 to 5.15 | schematic | | 4.96 to 5.03 | | | |
-| | | extracted | | 4.96 to 5.04 | | | |
-| | | model, 10,000 draws | | 4.96 to 5.05 | | | |
-| Codes chosen for those samples (none at 31) | | schematic | | 10 to 14 | | | |
-| | | extracted | | 20 to 23 | | | |
-| | | model, 10,000 draws | | 19 to 23 | | | |
-| Lowest ramp above the capacitor threshold, codes 0 and 31 (mV) | 0 or more | schematic | 318 | 102 | 515 | 288 | 343 |
-| | | extracted | 325 | 98 | 514 | 291 | 350 |
-| Smallest code step (ps) | 0 or more | schematic | 40.4 | 39.2 | 41.7 | 43.6 | 37.5 |
-| | | extracted | 43.2 | 41.7 | 45.3 | 47.3 | 39.6 |
-| Largest step over the mean step | 2 or less | schematic | 1.61 | 1.61 | 1.62 | 1.61 | 1.61 |
-| | | extracted | 1.61 | 1.60 | 1.61 | 1.61 | 1.61 |
-| Largest step as a share of the delay (%) | 3 or less | schematic | 1.86 | 1.73 | 1.92 | 1.87 | 1.84 |
-| | | extracted | 1.82 | 1.65 | 1.89 | 1.83 | 1.79 |
-| Supply current, 50 MHz trigger (uA) | 150 or less, tt only | schematic | 86.2 | | | | |
-| | | extracted | 91.7 | | | | |
-| Delay spread over a 50 MHz train (ps) | 10 or less, tt only | schematic | 0.49 | | | | |
-| | | extracted | 1.29 | | | | |
+| Untrimmed delay at code 16 (ns) | 4.0 to 6.0, tt only | schematic | 4.43 | | | | |
+| | | extracted | 4.87 | | | | |
+| Trimmed delay at 1.8 V, 27 C (ns) | 4.9 to 5.1 | schematic | 5.03 | 5.03 | 5.00 | 5.00 | 5.03 |
+| | | extracted | 4.99 | 5.01 | 4.98 | 4.98 | 4.99 |
+| Code chosen by that trim | | schematic | 7 | 15 | 1 | 12 | 3 |
+| | | extracted | 14 | 23 | 7 | 20 | 9 |
+| Delay with that code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.1 to 5.9 | schematic | 4.52 to 5.57 | 4.56 to 5.52 | 4.45 to 5.56 | 4.52 to 5.51 | 4.50 to 5.60 |
+| | | extracted | 4.55 to 5.47 | 4.64 to 5.43 | 4.48 to 5.51 | 4.57 to 5.43 | 4.55 to 5.50 |
+| 50 mismatch samples, each trimmed at slow (ns) | 4.85 to 5.15 | schematic | | 4.97 to 5.03 | | | |
+| | | extracted | | 4.97 to 5.03 | | | |
+| | | model, 10,000 draws | | 4.96 to 5.04 | | | |
+| Codes chosen for those samples (none at 31) | | schematic | | 10 to 13 | | | |
+| | | extracted | | 19 to 23 | | | |
+| | | model, 10,000 draws | | 18 to 22 | | | |
+| Lowest ramp above the capacitor threshold, codes 0 and 31 (mV) | 0 or more | schematic | 320 | 102 | 516 | 289 | 344 |
+| | | extracted | 324 | 97 | 514 | 291 | 350 |
+| Smallest code step (ps) | 0 or more | schematic | 39.1 | 38.1 | 40.1 | 42.0 | 36.2 |
+| | | extracted | 41.6 | 40.5 | 43.4 | 45.4 | 38.2 |
+| Largest step over the mean step | 2 or less | schematic | 1.59 | 1.58 | 1.59 | 1.59 | 1.59 |
+| | | extracted | 1.59 | 1.58 | 1.59 | 1.59 | 1.58 |
+| Largest step as a share of the delay (%) | 3 or less | schematic | 1.78 | 1.66 | 1.84 | 1.79 | 1.76 |
+| | | extracted | 1.74 | 1.58 | 1.81 | 1.75 | 1.71 |
+| Supply current, 50 MHz trigger (uA) | 150 or less, tt only | schematic | 93.1 | | | | |
+| | | extracted | 98.5 | | | | |
+| Delay spread over a 50 MHz train (ps) | 10 or less, tt only | schematic | 0.48 | | | | |
+| | | extracted | 1.15 | | | | |
 | Triggers without exactly one output pulse | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
 | | | extracted | 0 | 0 | 0 | 0 | 0 |
 | Output swing into 200 fF (% of VDD) | 90 or more | schematic | 100.0 | 100.0 | 99.98 | 100.0 | 100.0 |
 | | | extracted | 100.0 | 100.0 | 99.99 | 100.0 | 100.0 |
-| RMS jitter at the code trimmed at 1.8 V, 27 C, estimate from .noise (ps) | 5 or less, stretch | schematic | **5.16** | 3.78 | **5.99** | 4.98 | **5.15** |
-| | | extracted | 4.45 | 3.31 | **5.51** | 4.30 | 4.42 |
-| Code of that trim | | schematic | 8 | 16 | 2 | 13 | 4 |
-| | | extracted | 15 | 24 | 8 | 21 | 10 |
-| RMS jitter at code 16 (ps) | | schematic | 4.50 | 3.78 | 4.82 | 4.74 | 4.14 |
-| | | extracted | 4.39 | 3.70 | 4.85 | 4.65 | 3.99 |
-| RMS jitter at the model bench's own trimmed code (ps) | | model | 4.19 | 3.40 | 4.58 | 4.10 | 4.24 |
-| Model delay at the transistors' trimmed code, own supply and temperature (ns) | | model | 4.98 | 4.93 | 4.98 | 4.98 | 4.96 |
-| | | extracted | 5.01 | 4.97 | 5.01 | 5.01 | 5.00 |
-| Model against transistors at that code (%) | 3 or less | model | 0.58 | 0.82 | 0.63 | 0.49 | 0.84 |
-| The same without Q_iout (%), for P1 | | model | -5.4 | -2.1 | -9.7 | -7.6 | -3.4 |
+| RMS jitter at the code trimmed at 1.8 V, 27 C, the larger of the two integrals, estimate from .noise (ps) | 5 or less, stretch | schematic | 4.42 | 3.38 | **5.12** | 4.24 | 4.46 |
+| | | extracted | 3.79 | 2.98 | 4.66 | 3.65 | 3.83 |
+| | | extracted, before (bd4dd74) | 4.47 | 3.43 | **5.52** | 4.30 | 4.50 |
+| The same by the band from 1/(2 pi^2 T_ramp) (ps) | | schematic | 4.35 | 3.25 | 5.10 | 4.21 | 4.34 |
+| | | extracted | 3.76 | 2.86 | 4.66 | 3.64 | 3.75 |
+| The same by the ramp's window over the whole spectrum (ps) | | schematic | 4.42 | 3.38 | 5.12 | 4.24 | 4.46 |
+| | | extracted | 3.79 | 2.98 | 4.64 | 3.65 | 3.83 |
+| Code of that trim | | schematic | 7 | 15 | 1 | 12 | 3 |
+| | | extracted | 14 | 23 | 7 | 20 | 9 |
+| RMS jitter at code 16, the larger integral (ps) | | schematic | 3.82 | 3.34 | 4.09 | 3.99 | 3.58 |
+| | | extracted | 3.69 | 3.27 | 4.05 | 3.87 | 3.44 |
+| RMS jitter at the model bench's own trimmed code (ps) | | model | 3.61 | 2.95 | 4.00 | 3.53 | 3.66 |
+| Model delay at the transistors' trimmed code, own supply and temperature (ns) | | model | 4.97 | 4.95 | 5.00 | 4.96 | 4.95 |
+| | | extracted | 4.99 | 4.99 | 5.03 | 4.98 | 4.99 |
+| Model against transistors at that code (%) | 3 or less | model | 0.54 | 0.74 | 0.61 | 0.46 | 0.80 |
+| The same without Q_iout (%), for P1 | | model | -4.6 | -1.8 | -8.3 | -6.4 | -2.9 |
 | Trim search testbench failures, 90 cases | 0 | logic | 0 | | | | |
 | Unknown outputs after reset, 504 checks | 0 | logic | 0 | | | | |
 | Route violations of the trim search | 0 | flow | 0 | | | | |
 | Worst setup slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 13.78 | | | | |
 | Worst hold slack, slow and fast, 5 % derate (ns) | 0 or more | flow | 0.299 | | | | |
-| Code found by the trim search closed on the macro, own supply and temperature | | extracted | 15 | 22 | 15 | 21 | 10 |
-| Code of the Python procedure, same netlist and condition | | extracted | 15 | 22 | 15 | 21 | 10 |
-| Difference of those codes, project row | 1 or less | extracted | 0 | 0 | 0 | 0 | 0 |
-| Delay of the third trigger after done, at the code found (ns), project row | 4.9 to 5.1 | extracted | 5.01 | 4.97 | 5.01 | 5.00 | 5.00 |
-| Delay at the Python procedure's code (ns) | | extracted | 5.01 | 4.97 | 5.01 | 5.01 | 5.00 |
+| Code found by the trim search closed on the macro, own supply and temperature | | extracted | 14 | 21 | 13 | 19 | 9 |
+| Code of the Python procedure, same netlist and condition | | extracted | 14 | 21 | 13 | 20 | 9 |
+| Difference of those codes, project row | 1 or less | extracted | 0 | 0 | 0 | 1 | 0 |
+| Delay of the third trigger after done, at the code found (ns), project row | 4.9 to 5.1 | extracted | 4.99 | 4.99 | 5.03 | 5.04 | 4.99 |
+| Delay at the Python procedure's code (ns) | | extracted | 4.99 | 4.99 | 5.03 | 4.98 | 4.99 |
 | Triggers from start to done | | extracted | 72 | 72 | 72 | 72 | 72 |
 | Held-phase current above the rest current (uA), project row | 5 or less | schematic | 0.00 | 0.00 | -1.24 | 0.00 | -0.01 |
 | | | extracted | 0.00 | 0.00 | -1.26 | 0.00 | -0.01 |
 | Shortest TRIG low time, codes 0 and 31 (ns), project row | 1 or less | schematic | 0.5 | 1.0 | 0.5 | 0.5 | 0.5 |
 | | | extracted | 1.0 | 1.0 | 0.5 | 1.0 | 1.0 |
-| Wake-up after EN rises, code 16 (ns), project row | 200 or less | schematic | 85 | 65 | 105 | 85 | 65 |
-| | | extracted | 165 | 165 | 145 | 165 | 165 |
-| Settle after a TRIM write, 15 to 16 and 8 to 24 (ns), project row | 200 or less | schematic | 85 | 85 | 85 | 85 | 85 |
-| | | extracted | 145 | 145 | 145 | 145 | 145 |
-| Bias resistor's share of the ramp noise at the trimmed code (%), project row | 0.1 or more | schematic | 1.86 | 1.86 | 1.86 | 2.04 | 1.68 |
-| | | extracted | 1.93 | 1.92 | 2.05 | 2.14 | 1.80 |
+| Wake-up after EN rises, code 16 (ns), project row | 200 or less | schematic | 105 | 65 | 125 | 105 | 85 |
+| | | extracted | 165 | 185 | 145 | 165 | 165 |
+| Settle after a TRIM write, 15 to 16 and 8 to 24 (ns), project row | 200 or less | schematic | 105 | 105 | 85 | 85 | 105 |
+| | | extracted | 165 | 165 | 145 | 145 | 165 |
+| Bias resistor's share of the ramp noise at the trimmed code (%), project row | 0.1 or more | schematic | 2.38 | 2.40 | 2.36 | 2.61 | 2.16 |
+| | | extracted | 2.42 | 2.40 | 2.53 | 2.62 | 2.26 |
 | Ramp swing relative to 1.8 V, 27 C (%), project row | 87 to 113 | schematic | **85.5 to 114.4** | **85.7 to 114.2** | **85.3 to 114.6** | **86.4 to 113.6** | **84.4 to 115.4** |
 | | | extracted | **85.4 to 114.5** | **85.6 to 114.3** | **85.2 to 114.8** | **86.4 to 113.6** | **84.2 to 115.7** |
-| Halt depth below V_trip (mV), project row | 60 or less | schematic | **78** | **103** | **62** | **85** | **73** |
-| | | extracted | **82** | **115** | **73** | **89** | **79** |
-| Delay change for a 50 mV step of VDD from mid-ramp, either sign, code 16 (%), project row | 1 or less | schematic | **1.01** | 0.25 | 0.92 | 0.98 | 0.87 |
-| | | extracted | 0.69 | 0.80 | 0.65 | 0.68 | 0.50 |
+| Halt depth below V_trip (mV), project row | 60 or less | schematic | **76** | **103** | **61** | **83** | **72** |
+| | | extracted | **82** | **116** | **72** | **89** | **79** |
+| Delay change for a 50 mV step of VDD from mid-ramp, either sign, code 16 (%), project row | 1 or less | schematic | 0.98 | 0.23 | 0.89 | 0.95 | 0.86 |
+| | | extracted | 0.69 | 0.74 | 0.66 | 0.68 | 0.53 |
 | | | extracted, before the split ramp (9535b91) | **2.46** | **4.08** | **2.09** | **2.24** | **2.88** |
-| Delay change for a 50 mV step of the macro's VSS, either sign (%) | | schematic | 0.27 | 1.44 | 0.32 | 0.11 | 0.83 |
-| | | extracted | 0.10 | 1.45 | 0.13 | 0.20 | 0.64 |
+| Delay change for a 50 mV step of the macro's VSS, either sign (%) | | schematic | 0.11 | 1.24 | 0.18 | 0.23 | 0.56 |
+| | | extracted | 0.13 | 1.29 | 0.08 | 0.27 | 0.39 |
 | | | extracted, before the split ramp (9535b91) | 3.22 | 4.77 | 2.83 | 2.73 | 3.90 |
 
 Figures in bold miss their limit. Every locked binding row is met on the extracted macro at every
-corner, the model agrees with it within 0.9 %, the logic rows are met, and so is every project row
+corner, the model agrees with it within 0.8 %, the logic rows are met, and so is every project row
 but the swing and the halt, which stand in `signoff/pending` for the review's findings R1 and R2,
 each after three recorded attempts (`doc/notes/trip_inverter-swing_attempts.rst`,
-`doc/notes/trip_inverter-halt_depth.rst`). The supply step row holds on the extracted macro, which
-is where it is judged, while the schematic, without the drawn wiring, reads 1.01 % at tt. The
-stretch jitter row, which gates nothing, misses at fast, where the trim picks code 8 and the
-estimate is 5.51 ps (4.85 ps at code 16). Fast trims ten codes lower than before the split ramp,
-because its MIM sits at the kit's low capacitor corner, and the lower current there raises the
-jitter. The recovery, wake-up and settle times are found on a grid: low phases of 3, 2, 1 and
-0.5 ns, and triggers every 20 ns from 5 ns after the event, so a wake-up of 165 ns means that the
-ninth trigger after EN is the first that stays within a quarter step.
+`doc/notes/trip_inverter-halt_depth.rst`). The stretch jitter row is met on the extracted macro at
+every corner, 4.66 ps at fast being the worst. It is judged there, because the schematic, without
+the drawn wiring, trims every corner 6 to 8 codes lower, at fast down to code 1, and reads 5.12 ps
+there. The line marked bd4dd74 is the same jitter bench run outside CI on the flat extraction of
+that commit, the macro before the mirror and ramp were resized for the jitter
+(`doc/notes/jitter-stretch_fast.rst`). The recovery, wake-up and settle times are found on a grid:
+low phases of 3, 2, 1 and 0.5 ns, and triggers every 20 ns from 5 ns after the event, so a wake-up
+of 165 ns means that the ninth trigger after EN is the first that stays within a quarter step. At
+slow the trigger 165 ns after EN lies 15.2 ps from the enabled run against a quarter step of
+15.0 ps, so wake-up there reads 185 ns.
 
-Extraction lengthens the untrimmed delay by 10 % at tt (4.49 to 4.95 ns), because the drawn
+Extraction lengthens the untrimmed delay by 10 % at tt (4.43 to 4.87 ns), because the drawn
 wiring adds capacitance on IOUT (27.1 fF with its coupling, against a budget of about 20 fF), on
 TRIP and on the control's nets, and the MIM's plate adds about 6 fF from RAMP to VDD, so every
 corner trims 6 to 8 codes higher than on the schematic.
@@ -166,11 +173,36 @@ The jitter figure is an estimate from `.noise`, because ngspice has no periodic 
 and its devices are silent in transient. The jitter bench first runs the production trim at 1.8 V
 and 27 C on the same netlist, because the macro runs at the code that this trim picks, and then
 estimates at that code and at code 16, at the corner's own supply and temperature. The ramp is
-held at the static trip point, its noise voltage is integrated from 1/(2 pi^2 T_ramp) to 10 GHz
-and divided by the ramp slope at the trip point. The noise of the trip inverter itself is not
-included. The model's jitter line is also an
-estimate from `.noise`: the mirror's output current noise integrated over the ramp time, with the
-precharge's kT/C added.
+held at the static trip point and its noise spectrum is taken from 100 Hz to 10 GHz. The bench
+integrates it twice: over the band from 1/(2 pi^2 T_ramp) upward, and over the whole spectrum
+weighted by the ramp's own window 4 sin^2(pi f T_ramp), which is what a ramp of length T_ramp
+does to a noise current. For a white current both give S_i T_ramp / (2 C^2), but noise moved below
+the band drops out of the band figure and stays in the window's. Each is divided by the ramp
+slope at the trip point, and the row reads the larger. Starting the window a decade higher moves
+it by less than 0.00002 %, and the bench fails if it moves by 0.1 % or more. The noise of the trip
+inverter itself is not included. The model's jitter line is also an estimate from `.noise`: the
+mirror's output current noise integrated over the ramp time, with the precharge's kT/C added.
+
+The bench splits the noise power at the trimmed code by device group, from the per-device spectra
+of the same run. The groups are found by their connection in the mirror's netlist: a unit sits on
+VSS under a cascode whose drain is VB (reference) or IOUT (output). Flicker noise of every device
+is one group, and the rest holds everything else (the ramp node, the trip inverter and its load,
+the pin resistors). The shares below are extracted, band / window, in %, and add up to 100.
+
+| Group | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| Output units, channel noise | 74.3 / 72.2 | 71.5 / 67.0 | 74.6 / 74.0 | 72.7 / 71.5 | 75.6 / 71.7 |
+| Reference units, through VB | 18.7 / 17.4 | 20.3 / 19.2 | 19.1 / 17.3 | 20.5 / 18.6 | 16.9 / 16.5 |
+| Cascodes | 1.7 / 3.3 | 1.5 / 2.8 | 1.6 / 3.1 | 1.6 / 3.3 | 1.6 / 3.2 |
+| Bias resistor | 2.4 / 1.3 | 2.4 / 1.2 | 2.5 / 1.3 | 2.6 / 1.4 | 2.3 / 1.2 |
+| Flicker, every device | 2.0 / 4.1 | 2.7 / 7.0 | 1.6 / 3.0 | 2.0 / 4.1 | 1.9 / 4.4 |
+| Rest | 0.9 / 1.7 | 1.5 / 2.7 | 0.7 / 1.3 | 0.6 / 1.1 | 1.6 / 3.0 |
+
+The output units carry most of the noise, so the mirror has 14 reference units and 50 base units
+of 0.42 x 4.4 um. Against 16 and 48 units of 0.5 x 4 um, the ramp current is 18 % higher at the
+same code and the units run at a higher inversion level with a lower g_m/I, which took fast from
+5.52 to 4.66 ps. The ramp capacitance rose with the current, the supply current by 6.8 uA, and
+VB's time constant with the longer units, which is why VB has three decaps instead of four.
 
 ## Model
 
@@ -224,9 +256,11 @@ to sit next to OUT.
 The loop's codes in the results are those of each corner's own supply and temperature, so slow
 and fast trim at 1.62 V, -40 C and 1.98 V, 85 C, and their codes differ from those of the
 production trim at 1.8 V and 27 C. The search lands on the highest code whose delay still reaches
-the sampler after the edge, and the Python procedure on the code nearest 5.0 ns, yet both found
-the same code at every corner. At that code the loop's delay lies 1.4 to 4.4 ps below the Python
-procedure's, which is the first trigger from rest at a static code. The bench runs at the trim
+the sampler after the edge, and the Python procedure on the code nearest 5.0 ns. Both found the
+same code at four corners. At sf the search stopped at code 19 (5.039 ns) and the procedure took
+code 20 (4.982 ns), because 5.0 ns lies nearer code 20 while code 19's delay still reaches the
+sampler after the edge, within the row's one code. Where the codes agree, the loop's delay lies 1.3
+to 5.4 ps below the Python procedure's, which is the first trigger from rest at a static code. The bench runs at the trim
 bench's step of 30 ps, because 100 ps read the slow delay 25 ps short
 (`doc/notes/trim_loop-step.rst`).
 
@@ -241,7 +275,7 @@ fails `step_ratio` of the code sweep, a bench sixty times longer.
 
 | Patch | Slip | Caught by | In the last run |
 |---|---|---|---|
-| `ramp_capacitor_width.patch` | ramp MOSCAP entered 4.2 um wide instead of 0.42 um in the schematic | LVS of ramp_node | caught |
+| `ramp_capacitor_width.patch` | ramp MOSCAP entered 7.2 um wide instead of 0.72 um in the schematic | LVS of ramp_node | caught |
 | `ramp_via_missing.patch` | via2 from RAMP to the trip inverter's pad left out of the macro | LVS of the macro | caught |
 | `mirror_unit_wrong_bit.patch` | one base unit of the mirror map typed as a TRIM3 unit, which moves the model's I(code) | row `current_step_ratio` of mirror_trim, 1.94 at tt, slow and fast | caught |
 | `trim_search_lsb_skipped.patch` | the search stops after bit 1 | row `logic_bench`, 42 failures | caught |
@@ -256,7 +290,7 @@ fault stays aimed at `logic_bench`, whose cases with odd boundary codes catch it
 ![The drawn macro](doc/figures/delay_generator_layout.png)
 
 The four row cells (ramp_node, trip_inverter, trigger_control, pulse_shaper, left to right) share
-14 um rails under the mirror. The ramp's MIM capacitor (7.3 x 7.3 um) lies over ramp_node's
+14 um rails under the mirror. The ramp's MIM capacitor (7.3 x 8.55 um) lies over ramp_node's
 devices, with RAMP on its top plate and its met3 bottom plate tied to the VDD rail. Other met3 must
 keep 1.34 um from the MIM, so the plate stands 0.24 um past the cell's left edge, over the free
 strip of the macro, which makes ramp_node 9.84 um wide in its bounding box. IOUT runs straight
@@ -266,16 +300,17 @@ straight met3 and met4 wires. The figure is drawn by `scripts/layout_png.py` fro
 
 | Cell | Size (um) | Area (um2) | Own row on its extraction, tt, slow and fast |
 |---|---|---|---|
-| mirror_trim | 42.14 x 45.70 | 1925.8 | output current at code 16, 39.05 to 39.19 uA; largest current step over the mean step, 1.000 |
-| ramp_node | 9.84 x 14.00 | 137.8 | ramp capacitance, 158 to 176 fF |
+| mirror_trim | 41.51 x 47.80 | 1984.2 | output current at code 16, 45.98 to 46.14 uA; largest current step over the mean step, 1.000 |
+| ramp_node | 9.84 x 14.00 | 137.8 | ramp capacitance, 184 to 207 fF |
 | trip_inverter | 3.60 x 14.00 | 50.4 | trip point, 51.8 to 52.9 % of VDD |
 | trigger_control | 19.52 x 14.00 | 273.3 | TRIP to DIS, 117 to 238 ps (with the wider trip inverter's edge) |
 | pulse_shaper | 6.00 x 14.00 | 84.0 | OUT rise 10 to 90 %, 83 to 144 ps |
-| delay_generator | 51.14 x 63.20 | 3232 | untrimmed delay at code 16, 4.95 to 5.32 ns |
+| delay_generator | 50.51 x 65.30 | 3298 | untrimmed delay at code 16, 4.83 to 5.27 ns |
 
 The sizes come from the lvs check of each cell's own configuration (`signoff/CELL.toml`), and the
 rows from the same runs. Every drawn cell is DRC-clean in Magic's full rules and in the kit's
-KLayout deck, and matches its schematic in LVS. The mirror's 95 units and their ring of dummies
+KLayout deck, and matches its schematic in LVS. The mirror's 95 units (0.42 x 4.4 um, at a pitch
+of 1.17 x 5.95 um) and their ring of dummies
 are placed in common centroid by the group map typed in `layout/mirror_trim.tcl`, which
 `tests/test_mirror_map.py` checks. The line switches whose body is IREF sit in an n-well tied to
 IREF.
@@ -338,20 +373,20 @@ operating range, see `doc/crossings.rst`).
 
 ## Trim procedure
 
-The tester measures the delay at codes 8 and 24, fits t_d = a + b / (48 + code), and programs the
+The tester measures the delay at codes 8 and 24, fits t_d = a + b / (50 + code), and programs the
 code whose predicted delay is nearest 5.0 ns. The same program runs in the trim bench:
 
 ```
-python3 -m delaygen.trim 5.540 4.486
-code = 15
-predicted_ns = 5.0130
+python3 -m delaygen.trim 5.428 4.427
+code = 14
+predicted_ns = 4.9940
 ```
 
 The probes above are those of the extracted macro at tt in the sign-off run. The procedure
-waits 200 ns after each TRIM write, which covers the settle time of 145 ns after the writes 15 to
-16 and 8 to 24 on the extracted macro at every corner (wake_settle bench), and the tester must wait
-as long after EN rises (165 ns). A measurement that is missing, not a number, or a delay that does
-not fall with the code stops the procedure with an error.
+waits 200 ns after each TRIM write, which covers the settle time of at most 165 ns after the writes
+15 to 16 and 8 to 24 on the extracted macro at every corner (wake_settle bench), and the tester
+must wait as long after EN rises (at most 185 ns). A measurement that is missing, not a number, or
+a delay that does not fall with the code stops the procedure with an error.
 
 ## Layout of the repository
 

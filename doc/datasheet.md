@@ -4,8 +4,8 @@ dingle-ramp is a trimmed delay generator, a hard macro on SKY130 for the column 
 sensor. Its output pulse rises 5.0 ns after the trigger edge, after one production trim, and the
 trimmed delay holds from 1.62 to 1.98 V and from -40 to 85 C into the 200 fF column bus.
 
-A cascoded NMOS mirror sinks I(code) = (48 + code) x 0.625 uA from the precharged ramp node, about
-167 fF at tt, of which a MIM capacitor to VDD carries 112 fF and an nfet_01v8 gate capacitor to VSS
+A cascoded NMOS mirror sinks I(code) = (50 + code) x 0.714 uA from the precharged ramp node, about
+196 fF at tt, of which a MIM capacitor to VDD carries 131 fF and an nfet_01v8 gate capacitor to VSS
 and the trip inverter's gates the rest. The ramp falls at a constant slope until the trip
 inverter switches near VDD/2, a stop latch ends the discharge, and a two-stage shaper drives OUT.
 The delay reads
@@ -30,10 +30,10 @@ Every figure below names the run that made it and the netlist it ran on:
 - **logic**: the `logic_bench`, `logic_reset` and `flow` benches of the same run.
 
 The plot and the logic bench's delay tables were drawn with `make datasheet tables` from a whole
-`signoff run signoff/delay_generator.toml` of the split ramp's circuit and layout (commit 211a1c2,
-with the code sweep still at 15 ps, which moves no code's delay by more than 0.35 ps). The mismatch
-model's lines come from `make model-mismatch` on commit 67aa891. Every table figure marked
-extracted, model or logic is from the sign-off run of this tree's `.ci/run`.
+`signoff run signoff/delay_generator.toml` of commit 226e07d, which has this tree's circuits,
+layout and benches. The mismatch model's lines come from `make model-mismatch` on the same commit.
+Every table figure marked extracted, model or logic is from the sign-off run of this tree's
+`.ci/run`.
 
 The whole of CI (`.ci/run` from a fresh clone, every configuration with its planted faults) took
 15.3 minutes and 92.8 CPU minutes on a machine of the `chip` kind with 8 cores, at commit 67aa891.
@@ -77,12 +77,12 @@ table, without the 200 ns settling) into `build/layout`.
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| mirror_trim | 42.14 x 45.70 | 1925.8 |
+| mirror_trim | 41.51 x 47.80 | 1984.2 |
 | ramp_node | 9.84 x 14.00 | 137.8 |
 | trip_inverter | 3.60 x 14.00 | 50.4 |
 | trigger_control | 19.52 x 14.00 | 273.3 |
 | pulse_shaper | 6.00 x 14.00 | 84.0 |
-| delay_generator (macro) | 51.14 x 63.20 | 3232 |
+| delay_generator (macro) | 50.51 x 65.30 | 3298 |
 
 From the lvs check of each cell's own configuration (`signoff/CELL.toml`) on the drawn layout.
 
@@ -97,19 +97,19 @@ datasheet`).
 
 | Figure | tt | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| Delay at code 16, untrimmed (ns) | 4.95 | | | | | extracted |
-| Model delay at the trimmed code (ns) | 4.98 | 4.93 | 4.98 | 4.98 | 4.96 | model |
-| Transistors at that code (ns) | 5.01 | 4.97 | 5.01 | 5.01 | 5.00 | extracted |
-| Model error (%) | 0.58 | 0.82 | 0.63 | 0.49 | 0.84 | model against extracted |
-| Model error without Q_iout (%) | -5.4 | -2.1 | -9.7 | -7.6 | -3.4 | model against extracted |
-| Smallest code step (ps) | 43.3 | 41.7 | 45.4 | 47.3 | 39.7 | extracted |
-| Largest step over the mean step | 1.61 | 1.60 | 1.61 | 1.61 | 1.61 | extracted |
-| Largest step as a share of the delay (%) | 1.82 | 1.65 | 1.89 | 1.83 | 1.79 | extracted |
+| Delay at code 16, untrimmed (ns) | 4.87 | | | | | extracted |
+| Model delay at the trimmed code (ns) | 4.97 | 4.95 | 5.00 | 4.96 | 4.95 | model |
+| Transistors at that code (ns) | 4.99 | 4.99 | 5.03 | 4.98 | 4.99 | extracted |
+| Model error (%) | 0.54 | 0.74 | 0.61 | 0.46 | 0.80 | model against extracted |
+| Model error without Q_iout (%) | -4.6 | -1.8 | -8.3 | -6.4 | -2.9 | model against extracted |
+| Smallest code step (ps) | 41.6 | 40.5 | 43.4 | 45.4 | 38.2 | extracted |
+| Largest step over the mean step | 1.59 | 1.58 | 1.59 | 1.59 | 1.58 | extracted |
+| Largest step as a share of the delay (%) | 1.74 | 1.58 | 1.81 | 1.75 | 1.71 | extracted |
 
 The model's rows are at each corner's own supply and temperature, at the code that the production
-trim chose on the transistors there (15, 22, 15, 21 and 10). The model's parts at tt, code 15, are
-t_start 419 ps, Q_ramp 119.5 fC and Q_iout 9.3 fC over I = 38.5 uA (3343 ps), t_lag 867 ps,
-t_latch 243 ps and t_shaper 112 ps. The model reads low by 0.5 to 0.9 % at every corner. Its
+trim chose on the transistors there (14, 21, 13, 20 and 9). The model's parts at tt, code 14, are
+t_start 408 ps, Q_ramp 143.9 fC and Q_iout 9.0 fC over I = 44.7 uA (3422 ps), t_lag 784 ps,
+t_latch 242 ps and t_shaper 112 ps. The model reads low by 0.5 to 0.8 % at every corner. Its
 capacitance bench holds VDD as an AC ground, so Q_ramp takes in the MIM.
 
 ## Trim
@@ -119,60 +119,79 @@ range.
 
 | Figure | tt | slow | fast | sf | fs | Limit |
 |---|---|---|---|---|---|---|
-| Code chosen | 15 | 24 | 8 | 21 | 10 | |
-| Delay at that code, 1.8 V, 27 C (ns) | 5.01 | 5.01 | 5.03 | 5.01 | 5.00 | 4.9 to 5.1 |
-| Same code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.56 to 5.50 | 4.64 to 5.44 | 4.51 to 5.57 | 4.58 to 5.46 | 4.55 to 5.54 | 4.1 to 5.9 |
+| Code chosen | 14 | 23 | 7 | 20 | 9 | |
+| Delay at that code, 1.8 V, 27 C (ns) | 4.99 | 5.01 | 4.98 | 4.98 | 4.99 | 4.9 to 5.1 |
+| Same code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.55 to 5.47 | 4.64 to 5.43 | 4.48 to 5.51 | 4.57 to 5.43 | 4.55 to 5.50 | 4.1 to 5.9 |
 
 All figures are extracted, from the trim bench of the sign-off run. The MIM follows the kit's
 capacitor corner (about 11 % high at slow and low at fast) while the gate capacitor does not, so
-the codes spread wider than the transistors alone would set them, from 8 at fast to 24 at slow.
+the codes spread wider than the transistors alone would set them, from 7 at fast to 23 at slow.
 
 ## Mismatch
 
 | Figure | Value | Source |
 |---|---|---|
-| 50 samples at slow, each trimmed there (ns) | 4.962 to 5.039 | extracted, sign-off run |
-| Codes chosen for those samples | 20 to 23 | extracted, sign-off run |
-| Block spread, I(16) and V_trip (1 sigma) | 0.99 % and 3.3 mV | extracted leaves, 200 samples |
-| Untrimmed delay spread at code 16 (1 sigma) | 34 ps | model, mismatch |
-| 10,000 draws, each trimmed (ns) | 4.960 to 5.046, mean 5.001, sigma 17 ps | model, mismatch |
-| Codes chosen for those draws | 19 to 23 | model, mismatch |
+| 50 samples at slow, each trimmed there (ns) | 4.971 to 5.027 | extracted, sign-off run |
+| Codes chosen for those samples | 19 to 23 | extracted, sign-off run |
+| Block spread, I(16) and V_trip (1 sigma) | 0.88 % and 3.3 mV | extracted leaves, 200 samples |
+| Untrimmed delay spread at code 16 (1 sigma) | 32 ps | model, mismatch |
+| 10,000 draws, each trimmed (ns) | 4.960 to 5.041, mean 5.001, sigma 16 ps | model, mismatch |
+| Codes chosen for those draws | 18 to 22 | model, mismatch |
 | Draws outside 4.85 to 5.15 ns | 0 | model, mismatch |
 
 The mismatch model fits a normal distribution to the trip point and to the base and bit currents of
 the 200 block samples, moves the model's slow delay table by each draw, and runs the production
 trim on it. It leaves out the change of the trip lag with slope. Its codes sit about one lower than
-the transistors' because the model reads 0.8 % low at slow. The wider trip inverter of the split
+the transistors' because the model reads 0.7 % low at slow. The wider trip inverter of the split
 ramp took the trip point's spread from 4.5 to 3.3 mV.
 
 ## Supply current, jitter and timing
 
 | Figure | tt | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| Supply current, 50 MHz trigger (uA) | 91.7 | | | | | extracted |
-| Delay spread over a 50 MHz train (ps) | 1.3 | | | | | extracted |
-| Code of the trim at 1.8 V, 27 C | 15 | 24 | 8 | 21 | 10 | extracted |
-| RMS jitter at that code, estimate from .noise, jitter bench (ps) | 4.45 | 3.31 | 5.51 | 4.30 | 4.42 | extracted |
-| RMS jitter at code 16, estimate from .noise, jitter bench (ps) | 4.39 | 3.70 | 4.85 | 4.65 | 3.99 | extracted |
-| RMS jitter at the model bench's trimmed code, estimate from .noise (ps) | 4.19 | 3.40 | 4.58 | 4.10 | 4.24 | model |
-| Wake-up after EN rises (ns) | 165 | 165 | 145 | 165 | 165 | extracted |
-| Settle after a TRIM write (ns) | 145 | 145 | 145 | 145 | 145 | extracted |
+| Supply current, 50 MHz trigger (uA) | 98.5 | | | | | extracted |
+| Delay spread over a 50 MHz train (ps) | 1.2 | | | | | extracted |
+| Code of the trim at 1.8 V, 27 C | 14 | 23 | 7 | 20 | 9 | extracted |
+| RMS jitter at that code, the larger integral, jitter bench (ps) | 3.79 | 2.98 | 4.66 | 3.65 | 3.83 | extracted |
+| The same by the band from 1/(2 pi^2 T_ramp) (ps) | 3.76 | 2.86 | 4.66 | 3.64 | 3.75 | extracted |
+| The same by the ramp's window over the whole spectrum (ps) | 3.79 | 2.98 | 4.64 | 3.65 | 3.83 | extracted |
+| RMS jitter at code 16, the larger integral, jitter bench (ps) | 3.69 | 3.27 | 4.05 | 3.87 | 3.44 | extracted |
+| RMS jitter at the model bench's trimmed code (ps) | 3.61 | 2.95 | 4.00 | 3.53 | 3.66 | model |
+| Wake-up after EN rises (ns) | 165 | 185 | 145 | 165 | 165 | extracted |
+| Settle after a TRIM write (ns) | 165 | 165 | 145 | 145 | 165 | extracted |
 | Shortest TRIG low time (ns) | 1.0 | 1.0 | 0.5 | 1.0 | 1.0 | extracted |
 | Output swing into 200 fF (% of VDD) | 100.0 | 100.0 | 99.99 | 100.0 | 100.0 | extracted |
 
-Both jitter figures are estimates from .noise, because ngspice has no periodic noise analysis and
+Every jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices are silent in transient. The jitter bench first runs the production trim at 1.8 V and
 27 C, since that code is the one the macro runs at, and then estimates at that code and at code 16,
-at the corner's own supply and temperature. It holds RAMP at the trip point and divides its
-integrated noise voltage by the slope there. The model's figure is at the code that the model
-bench's own trim chose at the corner's own supply and temperature (15, 22, 15, 21 and 10), so at
-fast its code carries more current than the jitter bench's code 8. The model integrates the mirror's output current noise
-over the ramp time and adds the precharge's kT/C, sigma_t = sqrt(sigma_Q^2 / I^2 + (kT/C) / slope^2), and so
-leaves out the trip inverter's own noise. The stretch goal of 5 ps is missed at fast by the jitter
-bench, by 0.51 ps at the trimmed code. Fast now trims at code 8, because its MIM sits at the low
-capacitor corner, and the lower current there raises the jitter from 5.26 ps before the split
-ramp. Wake-up, settle and the shortest low time are found on a grid (triggers every 20 ns, low
-phases of 3, 2, 1 and 0.5 ns).
+at the corner's own supply and temperature. It holds RAMP at the trip point and takes its noise
+spectrum from 100 Hz to 10 GHz. The band figure integrates it from 1/(2 pi^2 T_ramp) upward. The
+window figure integrates all of it weighted by 4 sin^2(pi f T_ramp), the window of a ramp of
+length T_ramp, and so keeps noise that lies below the band. Each is divided by the slope at the
+trip point, and the stretch row reads the larger, which is the window at every corner but fast.
+Starting the window a decade higher moves it by less than 0.00002 %. The stretch goal of 5 ps is
+met at every corner, with 0.34 ps to spare at fast.
+
+The noise power at the trimmed code splits by device group as follows (extracted, band / window,
+in %). The groups add up to the total.
+
+| Group | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| Output units, channel noise | 74.3 / 72.2 | 71.5 / 67.0 | 74.6 / 74.0 | 72.7 / 71.5 | 75.6 / 71.7 |
+| Reference units, through VB | 18.7 / 17.4 | 20.3 / 19.2 | 19.1 / 17.3 | 20.5 / 18.6 | 16.9 / 16.5 |
+| Cascodes | 1.7 / 3.3 | 1.5 / 2.8 | 1.6 / 3.1 | 1.6 / 3.3 | 1.6 / 3.2 |
+| Bias resistor | 2.4 / 1.3 | 2.4 / 1.2 | 2.5 / 1.3 | 2.6 / 1.4 | 2.3 / 1.2 |
+| Flicker, every device | 2.0 / 4.1 | 2.7 / 7.0 | 1.6 / 3.0 | 2.0 / 4.1 | 1.9 / 4.4 |
+| Rest | 0.9 / 1.7 | 1.5 / 2.7 | 0.7 / 1.3 | 0.6 / 1.1 | 1.6 / 3.0 |
+
+The model's figure is at the code that the model bench's own trim chose at the corner's own supply
+and temperature (14, 21, 13, 20 and 9), so at fast its code carries more current than the jitter
+bench's code 7. The model integrates the mirror's output current noise over the ramp time and
+adds the precharge's kT/C, sigma_t = sqrt(sigma_Q^2 / I^2 + (kT/C) / slope^2), and so leaves out
+the trip inverter's own noise. Wake-up, settle and the shortest low time are found on a grid
+(triggers every 20 ns, low phases of 3, 2, 1 and 0.5 ns). Wake-up at slow reads 185 ns because the
+trigger at 165 ns lies 15.2 ps from the enabled run, just outside the quarter step of 15.0 ps.
 
 ## Supply and ground steps
 
@@ -183,11 +202,11 @@ trip (100 ps edge), at code 16, and prints the change of the delay.
 
 | Step of 50 mV, delay change (%) | tt | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| VDD down | -0.63 | +0.80 | -0.65 | -0.62 | -0.38 | extracted |
-| VDD up | +0.69 | -0.36 | +0.65 | +0.68 | +0.50 | extracted |
-| Largest VDD change, row supply_droop (1 or less) | 0.69 | 0.80 | 0.65 | 0.68 | 0.50 | extracted |
-| VSS up | +0.10 | +1.45 | +0.13 | -0.16 | +0.64 | extracted |
-| VSS down | 0.00 | -1.00 | -0.05 | +0.20 | -0.41 | extracted |
+| VDD down | -0.63 | +0.74 | -0.66 | -0.62 | -0.43 | extracted |
+| VDD up | +0.69 | -0.32 | +0.66 | +0.68 | +0.53 | extracted |
+| Largest VDD change, row supply_droop (1 or less) | 0.69 | 0.74 | 0.66 | 0.68 | 0.53 | extracted |
+| VSS up | -0.03 | +1.29 | 0.00 | -0.21 | +0.39 | extracted |
+| VSS down | +0.13 | -0.84 | +0.08 | +0.27 | -0.19 | extracted |
 | VDD down, ramp capacitor on VSS only, tree 9535b91 | +2.46 | +4.08 | +2.07 | +2.24 | +2.88 | extracted |
 | VSS up, ramp capacitor on VSS only, tree 9535b91 | +3.22 | +4.77 | +2.83 | +2.73 | +3.90 | extracted |
 
@@ -199,13 +218,13 @@ The bench does not separate the two parts.
 ## Using the trim
 
 A tester trims each macro once. It writes code 8, waits 200 ns, and measures the delay from TRIG
-at 50 % to OUT at 50 %. It does the same at code 24, fits t_d = a + b / (48 + code) through the
+at 50 % to OUT at 50 %. It does the same at code 24, fits t_d = a + b / (50 + code) through the
 two delays, and programs the code whose predicted delay is nearest 5.0 ns. The program is
 `delaygen/trim.py`, for example:
 
 ```
-python3 -m delaygen.trim 5.540 4.486
-code = 15
+python3 -m delaygen.trim 5.428 4.427
+code = 14
 ```
 
 ### Trimming on chip
@@ -217,7 +236,7 @@ start the search decides one bit per trigger, MSB first. Each decision takes the
 begins 215 ns after its TRIM write, so that the delay has settled. After the last decision it waits
 ten triggers more, so done rises 220 ns after the last write and 71 reference edges after start,
 and the macro is ready to use when done rises. It lands on the highest code whose delay still
-reaches the sampling flip-flop after the edge, so it can sit up to one step (60 to 75 ps) above
+reaches the sampling flip-flop after the edge, so it can sit up to one step (57 to 68 ps) above
 that threshold, where the Python procedure picks the nearer code. The reference edge is placed
 before 5.0 ns because the flop's clock insertion delay less its setup time and the data path from
 OUT puts its threshold 11 to 32 ps after the edge at the slow and fast libraries of the routed
@@ -232,10 +251,10 @@ after done, and runs the Python procedure on the same netlist and condition besi
 
 | Trim loop figure | tt | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| Code found by the search | 15 | 22 | 15 | 21 | 10 | extracted |
-| Code of the Python procedure | 15 | 22 | 15 | 21 | 10 | extracted |
-| Delay of the third trigger after done (ns) | 5.01 | 4.97 | 5.01 | 5.00 | 5.00 | extracted |
-| Delay at the Python procedure's code (ns) | 5.01 | 4.97 | 5.01 | 5.01 | 5.00 | extracted |
+| Code found by the search | 14 | 21 | 13 | 19 | 9 | extracted |
+| Code of the Python procedure | 14 | 21 | 13 | 20 | 9 | extracted |
+| Delay of the third trigger after done (ns) | 4.99 | 4.99 | 5.03 | 5.04 | 4.99 | extracted |
+| Delay at the Python procedure's code (ns) | 4.99 | 4.99 | 5.03 | 4.98 | 4.99 | extracted |
 | Triggers from start to done | 72 | 72 | 72 | 72 | 72 | extracted |
 
 Slow and fast here trim at 1.62 V, -40 C and 1.98 V, 85 C, so their codes differ from those of the
@@ -246,9 +265,9 @@ reference edge start is taken.
 | Logic figure | Value | Run |
 |---|---|---|
 | Testbench cases, failures | 90, 0 | logic_bench |
-| Delay landed over those cases (ns) | 4.958 to 5.042 | logic_bench |
-| Code found at zero offset, slow and fast sampler (tt, slow, fast, sf, fs) | 15 15, 21 21, 15 15, 21 21, 10 9 | logic_bench |
-| Python procedure's code on the same tables | 15, 21, 15, 21, 9 | model tables |
+| Delay landed over those cases (ns) | 4.959 to 5.042 | logic_bench |
+| Code found at zero offset, slow and fast sampler (tt, slow, fast, sf, fs) | 14 13, 20 20, 13 13, 20 19, 8 8 | logic_bench |
+| Python procedure's code on the same tables | 13, 20, 13, 19, 8 | model tables |
 | Unknown outputs after reset | 0 of 504 checks | logic_reset |
 | Route violations | 0 | flow |
 | Worst setup and hold slack, slow and fast, 5 % derate (ns) | 13.78 and 0.299 | flow |
