@@ -69,3 +69,18 @@ Fix
 Trial 6 was drawn: 14 reference and 50 base units of 0.42 by 4.4 um, three
 VB decaps, the MIM at 62.4 um2 and the MOSCAP at 0.72 by 3.8 um. The trim's
 fit now counts 50 base units.
+
+Result on the drawn macro
+-------------------------
+
+The sign-off run of commit 226e07d (extracted macro, the tree of this fix)
+gives the larger integral at the trimmed code as 3.79, 2.98, 4.66, 3.65 and
+3.83 ps at tt, slow, fast, sf and fs (codes 14, 23, 7, 20 and 9), so the row
+is met at every corner, with 0.34 ps to spare at fast. The band integral is
+the larger at fast (4.66 against 4.64 ps), the window at the other corners.
+Wake-up reads 165, 185, 145, 165 and 165 ns and settle 165, 165, 145, 145 and
+165 ns. At slow the trigger 165 ns after EN lies 15.2 ps from the enabled
+run against a quarter step of 15.0 ps, so wake-up there falls to the next
+point of the 20 ns grid; trial 6 on the extraction before the redraw had it
+just inside. The mirror is 41.51 by 47.80 um (1984.2 um2) and the supply
+current 98.5 uA at tt against 91.7 uA before.

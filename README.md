@@ -334,11 +334,15 @@ last line is `SIGNOFF PASS` is signed off. Today the run of `signoff/delay_gener
 | `make model-mismatch` | the model's trimmed delay over 10,000 mismatch draws at slow, from 200 block mismatch samples |
 
 `make sim-BENCH` runs one bench at typical while designing (for example `make sim-code_sweep`).
-`.ci/run` from a fresh clone with an empty HOME took 15.3 minutes and 92.8 CPU minutes (user plus
-system) at commit 67aa891, with the split ramp and the droop bench, on a machine of the `chip` kind
-with 8 cores, where the rows of `delay_generator.toml` took 794 s of wall time. The trees before it
-were not run again on that machine, so the figures that follow compare only among themselves.
-On an earlier machine of the same kind, `.ci/run` took 13.8 minutes and 77.8 CPU minutes at
+`.ci/run` from a fresh clone with an empty HOME took 10.6 minutes and 63.5 CPU minutes (user plus
+system) at commit a988672, with the resized mirror and ramp, on a machine of the `chip` kind with
+8 cores, where the rows of `delay_generator.toml` took 552 s of wall time. Right after it on the
+same machine, commit bd4dd74, before the resize, took 11.9 minutes and 69.7 CPU minutes (624 s for
+those rows). The jitter bench's runs took about 1.0 minute in both, summed over its five corners.
+On an earlier machine of the same kind, `.ci/run` took 15.3 minutes and 92.8 CPU minutes at commit
+67aa891 (794 s for those rows) and 15.7 minutes and 95.1 CPU minutes at bd4dd74. The trees before
+67aa891 were not run again on those machines, so the figures that follow compare only among
+themselves. On an earlier machine of the same kind, `.ci/run` took 13.8 minutes and 77.8 CPU minutes at
 commit 9535b91. Right after it on
 the same machine, the tree before the trim loop (c5eb1ee, whose benches are those of d74e671) took
 10.7 minutes and 61.1 CPU minutes, and tree 7ef5b30, from before the steps were chosen by the step

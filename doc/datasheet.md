@@ -36,8 +36,10 @@ Every table figure marked extracted, model or logic is from the sign-off run of 
 `.ci/run`.
 
 The whole of CI (`.ci/run` from a fresh clone, every configuration with its planted faults) took
-15.3 minutes and 92.8 CPU minutes on a machine of the `chip` kind with 8 cores, at commit 67aa891.
-On an earlier machine of that kind it took 13.8 minutes and 77.8 CPU minutes at commit 9535b91,
+10.6 minutes and 63.5 CPU minutes on a machine of the `chip` kind with 8 cores, at commit a988672,
+against 11.9 minutes and 69.7 CPU minutes for commit bd4dd74, before the mirror and ramp were
+resized, on the same machine right after it. Another machine of that kind took 15.3 minutes and
+92.8 CPU minutes at commit 67aa891. On an earlier machine of that kind it took 13.8 minutes and 77.8 CPU minutes at commit 9535b91,
 against 10.7 minutes and 61.1 CPU minutes for the tree before the trim loop (c5eb1ee) and 20.4
 minutes and 124.0 CPU minutes for tree 7ef5b30 on the same machine right after it. The benches'
 steps were chosen by the step check, whose record is `doc/step_check.rst`.
