@@ -205,23 +205,21 @@ def mirror_groups(netlist):
     return groups
 
 
-def group_densities(densities, groups):
-    """Power density of each group; flicker of every device is one group, the rest another."""
+def group_densities(sources, groups, spectrum):
+    """Power density of each group from generators(); flicker of every device is one group, the rest another."""
     split = {group: 0.0 for group in GROUPS}
-    for generator, (total, flicker) in generators(densities).items():
+    for generator, (total, flicker) in sources.items():
         own = groups.get(instance(generator), "rest")
         split[own] = split[own] + total - flicker
         split["flicker"] = split["flicker"] + flicker
-    spectrum = densities["onoise_spectrum"] ** 2
     if not numpy.allclose(sum(split.values()), spectrum, rtol=1e-6, atol=0):
         raise NoiseError("the generators' noise does not add up to onoise_spectrum")
     return split
 
 
-def resistor_density(densities, groups):
-    """Power density of the mirror's resistors, flicker included."""
-    parts = [total for generator, (total, _) in generators(densities).items()
-             if groups.get(instance(generator)) == "resistor"]
+def resistor_density(sources, groups):
+    """Power density of the mirror's resistors from generators(), flicker included."""
+    parts = [total for generator, (total, _) in sources.items() if groups.get(instance(generator)) == "resistor"]
     if not parts:
         raise NoiseError(f"no resistor noise under {MIRROR}")
     return sum(parts)
@@ -235,10 +233,11 @@ def jitter_estimate(path, groups, ramp_s, slope, start):
     row reads it.
     """
     frequency, densities = read_spectrum(path)
-    parts = group_densities(densities, groups)
+    sources = generators(densities)
     total = densities["onoise_spectrum"] ** 2
+    parts = group_densities(sources, groups, total)
     moved = window_moves(frequency, ramp_s, start, total)
-    powers = integrals(frequency, ramp_s, start, dict(parts, total=total, resistors=resistor_density(densities, groups)))
+    powers = integrals(frequency, ramp_s, start, dict(parts, total=total, resistors=resistor_density(sources, groups)))
     band, window = powers["total"]
     rms_band = rms_jitter(math.sqrt(band), slope)
     rms_window = rms_jitter(math.sqrt(window), slope)
