@@ -4,6 +4,8 @@ import os
 
 import pytest
 
+from delaygen import noise
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 spec = importlib.util.spec_from_file_location("step_check", os.path.join(ROOT, "scripts", "step_check.py"))
 step_check = importlib.util.module_from_spec(spec)
@@ -120,6 +122,10 @@ def test_window_move_judged_against_its_limit():
     assert not passes({"window_moves_pct": 8.88e-6}, {"window_moves_pct": 2e-4})
     assert not passes({"window_moves_code16_pct": 2e-4}, {"window_moves_code16_pct": 8.88e-6})
     assert not passes({"window_moves_pct": 8.88e-6}, {"window_moves_pct": -2e-4})
+
+
+def test_window_move_limit_is_the_benchs_own():
+    assert step_check.LIMITED["window_moves_pct"] == pytest.approx(noise.SETTLED * 100, rel=1e-12)
 
 
 def test_difference_without_its_parts_is_a_problem():
