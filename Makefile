@@ -64,7 +64,7 @@ tables:
 model-mismatch: netlists layout
 	signoff sim $(CONFIG) model --corner slow --out build/model_slow
 	signoff sim $(CONFIG) trim --corner slow --samples 2 --out build/trim_slow
-	$(PYTHON) -m delaygen.mismatch_model build/model_slow/spec/model/slow/command.log \
+	$(PYTHON) -m benches.model_mismatch build/model_slow/spec/model/slow/command.log \
 	  build/trim_slow/spec/trim/slow_sample_1 --samples 200 --draws 10000 > build/model_mismatch.txt
 	cat build/model_mismatch.txt
 

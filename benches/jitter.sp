@@ -1,6 +1,6 @@
 * jitter: ramp time and slope at V_trip from one trigger of the macro
 * The jitter is an estimate from .noise, because ngspice has no periodic noise
-* analysis and its devices are silent in transient. delaygen/jitter_bench.py divides
+* analysis and its devices are silent in transient. benches/jitter_bench.py divides
 * the held ramp's noise (benches/jitter_noise.sp) by the slope measured here, and
 * sets vtrip before the control lines run.
 .param code=16

@@ -1,1 +1,1 @@
-"""Trim procedure, bench drivers and waveform figures of the delay generator."""
+"""The tester's trim procedure and the delay model of the delay generator."""

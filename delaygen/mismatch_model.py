@@ -1,27 +1,16 @@
-"""Trimmed delay over many mismatch draws, from block mismatch runs and the model at one corner.
+"""Trimmed delay over many mismatch draws, from block mismatch samples and the model at one corner.
 
-    python3 -m delaygen.mismatch_model MODEL_LOG SAMPLE_FOLDER [--samples 200] [--draws 10000]
-
-MODEL_LOG is the model bench's command.log at the corner. SAMPLE_FOLDER is a trim bench folder of
-one mismatch sample at that corner from a sign-off run; its header and netlist are reused with
-other seeds. Each block sample gives the trip point and the mirror's base and bit currents. A
-normal distribution fitted to them is drawn from, each draw moves the model's delay table, and
-the production trim is run on it.
+Each block sample gives the trip point and the mirror's base and bit currents. A normal
+distribution fitted to them is drawn from, each draw moves the model's delay table, and the
+production trim is run on it.
 """
-import argparse
-import os
-import re
-import sys
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy
 
-from delaygen import model_bench, ngspice, trim
+from delaygen import figures, trim
 
 CODES = range(32)
 BITS = range(5)
 WINDOW_NS = (4.85, 5.15)
-SEED = re.compile(r"^\.option seed=\d+\s*$", re.M)
 
 
 class MismatchError(Exception):
@@ -33,25 +22,25 @@ def read_nominal(text):
     names = ["vtrip_v", "c_trip_ff"] + [f"{kind}_code{code:02d}_{unit}" for code in CODES
                                          for kind, unit in (("delay", "ns"), ("current", "ua"), ("charge", "fc"))]
     try:
-        figures = ngspice.read_figures(text, names)
-    except ngspice.SimulationError as error:
+        values = figures.read_figures(text, names)
+    except figures.FigureError as error:
         raise MismatchError(f"model log: {error}") from None
     return dict(
-        vtrip=figures["vtrip_v"], c_trip=figures["c_trip_ff"] * 1e-15,
-        delay=[figures[f"delay_code{code:02d}_ns"] * 1e-9 for code in CODES],
-        current=[figures[f"current_code{code:02d}_ua"] * 1e-6 for code in CODES],
-        charge=[figures[f"charge_code{code:02d}_fc"] * 1e-15 for code in CODES])
+        vtrip=values["vtrip_v"], c_trip=values["c_trip_ff"] * 1e-15,
+        delay=[values[f"delay_code{code:02d}_ns"] * 1e-9 for code in CODES],
+        current=[values[f"current_code{code:02d}_ua"] * 1e-6 for code in CODES],
+        charge=[values[f"charge_code{code:02d}_fc"] * 1e-15 for code in CODES])
 
 
 def read_sample(text):
     """Trip point, base current and the current that each trim bit adds, of one block sample."""
     names = ["vtrip_v", "current_0"] + [f"current_bit{bit}" for bit in BITS]
     try:
-        figures = ngspice.read_figures(text, names)
-    except ngspice.SimulationError as error:
+        values = figures.read_figures(text, names)
+    except figures.FigureError as error:
         raise MismatchError(f"block sample: {error}") from None
-    base = figures["current_0"]
-    return [figures["vtrip_v"], base] + [figures[f"current_bit{bit}"] - base for bit in BITS]
+    base = values["current_0"]
+    return [values["vtrip_v"], base] + [values[f"current_bit{bit}"] - base for bit in BITS]
 
 
 def current_at_code(base, bits, code):
@@ -107,53 +96,3 @@ def summary(nominal, samples, draws, seed=1):
         untrimmed_sigma_ps=float(numpy.std(untrimmed, ddof=1) * 1e3), trimmed_mean_ns=float(delays.mean()),
         trimmed_sigma_ps=float(delays.std(ddof=1) * 1e3), trimmed_min_ns=float(delays.min()),
         trimmed_max_ns=float(delays.max()), code_min=min(codes), code_max=max(codes), outside=outside)
-
-
-def sample_deck(runner, folder, seed, vmean, wires):
-    header = runner.header
-    if not SEED.search(header) or ".param MC_MM_SWITCH=1" not in header:
-        raise MismatchError("the sample header must be a mismatch sample's, with a seed option")
-    sample = model_bench.Runner(runner.root, SEED.sub(f".option seed={seed}", header), runner.netlist, folder)
-    text = sample.run(f"sample_{seed:04d}", "mismatch.sp", {"VMEAN": f"{vmean:.5f}", "WIRES": wires})
-    return read_sample(text)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Trimmed delay over mismatch draws from block samples and the model.")
-    parser.add_argument("model_log", help="the model bench's command.log at the corner")
-    parser.add_argument("sample_folder", help="a trim bench folder of one mismatch sample at the corner")
-    parser.add_argument("--samples", type=int, default=200, help="block mismatch samples, seeds 1 upward")
-    parser.add_argument("--draws", type=int, default=10000, help="draws of the fitted distribution")
-    parser.add_argument("--jobs", type=int, default=4, help="block samples run side by side")
-    parser.add_argument("--out", default="build/model_mismatch", help="folder for the block decks")
-    args = parser.parse_args(argv)
-
-    root = os.getcwd()
-    os.makedirs(args.out, exist_ok=True)
-    try:
-        with open(args.model_log) as handle:
-            nominal = read_nominal(handle.read())
-        with open(os.path.join(args.sample_folder, "header.spice")) as handle:
-            header = handle.read()
-        netlist = os.path.join(os.path.abspath(args.sample_folder), "cells.spice")
-        with open(netlist) as handle, open(os.path.join(root, model_bench.TOP)) as top:
-            wires = model_bench.wire_lines(model_bench.wire_loads(handle.read(), top.read()),
-                                           {"ramp": "ramp", "iout": "iout", "trip": "trip"})
-        vdd = float(re.search(r"^\.param vdd=(\S+)", header, re.M).group(1))
-        runner = model_bench.Runner(root, header, netlist, os.path.abspath(args.out))
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            jobs = [pool.submit(sample_deck, runner, os.path.abspath(args.out), seed,
-                                (vdd + nominal["vtrip"]) / 2, wires) for seed in range(1, args.samples + 1)]
-            samples = [job.result() for job in jobs]
-        result = summary(nominal, samples, args.draws)
-    except (OSError, AttributeError, MismatchError, model_bench.BenchError, ngspice.SimulationError,
-            trim.TrimError) as error:
-        print(f"mismatch model: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

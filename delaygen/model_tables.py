@@ -9,7 +9,7 @@ import argparse
 import os
 import sys
 
-from delaygen import ngspice
+from delaygen import figures
 
 CORNERS = ("tt", "slow", "fast", "sf", "fs")
 CODES = range(32)
@@ -25,10 +25,10 @@ def read_table(text):
     """The 32 model delays (ns) that one corner's model bench printed."""
     names = [f"delay_code{code:02d}_ns" for code in CODES]
     try:
-        figures = ngspice.read_figures(text, names)
-    except ngspice.SimulationError as error:
+        values = figures.read_figures(text, names)
+    except figures.FigureError as error:
         raise TableError(str(error)) from None
-    delays = [figures[name] for name in names]
+    delays = [values[name] for name in names]
     if any(delay <= 0 for delay in delays):
         raise TableError("a model delay is not positive")
     if any(later >= earlier for earlier, later in zip(delays, delays[1:])):

@@ -79,4 +79,4 @@ if ! openroad -no_init -exit "$work/corners.tcl" > "$work/corners.log" 2>&1; the
 fi
 
 cd "$root"
-python3 -m delaygen.flow_report "$logs" "$work/corners.txt"
+python3 -m benches.flow_report "$logs" "$work/corners.txt"

@@ -43,7 +43,7 @@ DIFFERENCES = {"hold_excess_ua": ("held_idd_ua", "rest_idd_ua"), "held_trip_max_
 # A figure that is itself a small relative change, held under a limit by its
 # bench, is judged against 0.1 % of that limit, in the figure's own unit: the
 # jitter bench fails when starting its window integral a decade higher moves it
-# by 0.1 % or more (delaygen.noise.SETTLED), and prints that move near 1e-5 %.
+# by 0.1 % or more (benches.noise.SETTLED), and prints that move near 1e-5 %.
 LIMITED = {"window_moves_pct": 0.1}
 
 

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from delaygen import ngspice, trim_bench, waveform
+from benches import ngspice, trim_bench, waveform
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HEADER = ".temp 27\n.param vdd=1.8\n"

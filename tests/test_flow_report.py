@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from delaygen import flow_report
+from benches import flow_report
 
 CASES = Path(__file__).parent / "cases"
 LOGS = CASES / "flow_logs"

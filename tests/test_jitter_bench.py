@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from delaygen import jitter_bench, ngspice
+from benches import jitter_bench, ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HEADER = ".temp 27\n.param vdd=1.8\n"

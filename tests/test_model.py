@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from delaygen import model, model_bench
+from benches import model_bench
+from delaygen import model
 
 FLAT_200F = [(0.5, 200e-15), (1.0, 200e-15), (1.8, 200e-15)]
 

@@ -1,6 +1,6 @@
 import pytest
 
-from delaygen import ngspice
+from benches import ngspice
 
 LOG = """
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000

@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from delaygen import noise
+from benches import noise
 
 T_RAMP = 5e-9
 C_RAMP = 100e-15

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from delaygen import noise
+from benches import noise
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 spec = importlib.util.spec_from_file_location("step_check", os.path.join(ROOT, "scripts", "step_check.py"))

@@ -5,7 +5,7 @@ import shutil
 import numpy
 import pytest
 
-from delaygen import ngspice, trim_bench, trim_loop_bench, waveform
+from benches import ngspice, trim_bench, trim_loop_bench, waveform
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.8

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from delaygen import waveform
+from benches import waveform
 
 VDD = 1.8
 STEP = 10e-12

@@ -14,7 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
-from delaygen import model_tables, ngspice, waveform  # noqa: E402
+from benches import ngspice, waveform  # noqa: E402
+from delaygen import model_tables  # noqa: E402
 
 COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red", "sf": "tab:green", "fs": "tab:purple"}
 

@@ -10,7 +10,8 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from delaygen import ngspice, noise, trim, trim_bench
+from benches import ngspice, noise, trim_bench
+from delaygen import trim
 
 RAMP_TEMPLATE = "benches/jitter.sp"
 NOISE_TEMPLATE = "benches/jitter_noise.sp"

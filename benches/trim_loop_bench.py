@@ -8,7 +8,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from delaygen import ngspice, trim, trim_bench, waveform
+from benches import ngspice, trim_bench, waveform
+from delaygen import trim
 
 TEMPLATE = "benches/trim_loop.sp"
 SAMPLER_STAND_IN = "benches/trim_loop_sampler.sv"

@@ -1,10 +1,9 @@
 """Run ngspice decks and read the figures they print as 'name = value'."""
-import math
 import re
 import subprocess
 import threading
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+from delaygen import figures
 
 
 class SimulationError(Exception):
@@ -13,23 +12,10 @@ class SimulationError(Exception):
 
 def read_figures(text, names):
     """Return the last value printed under each name; fail on a missing or garbled one."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            found[match.group(1)] = match.group(2)
-    figures = {}
-    for name in names:
-        if name not in found:
-            raise SimulationError(f"no value printed for {name}")
-        try:
-            value = float(found[name])
-        except ValueError:
-            raise SimulationError(f"{name} = {found[name]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"{name} = {found[name]!r} is not finite")
-        figures[name] = value
-    return figures
+    try:
+        return figures.read_figures(text, names)
+    except figures.FigureError as error:
+        raise SimulationError(str(error)) from None
 
 
 def run(deck_path, log_path, timeout=1200, cwd=None):

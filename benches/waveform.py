@@ -485,7 +485,7 @@ def main(argv=None):
             with open(os.path.join(folder, "run.log")) as handle:
                 print_figures(inversion_figures(handle.read()))
         else:
-            print("usage: python3 -m delaygen.waveform pulse_train|recovery|droop|wake_settle|code_sweep|mirror_steps|inversion", file=sys.stderr)
+            print("usage: python3 -m benches.waveform pulse_train|recovery|droop|wake_settle|code_sweep|mirror_steps|inversion", file=sys.stderr)
             return 2
     except (WaveformError, OSError) as error:
         print(f"waveform: {error}", file=sys.stderr)

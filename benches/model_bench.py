@@ -8,7 +8,8 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from delaygen import model, ngspice, trim, trim_bench
+from benches import ngspice, trim_bench
+from delaygen import model, trim
 
 CODES = range(32)
 CAP_CODES = (0, 16, 31)

@@ -8,7 +8,8 @@ import os
 import re
 import sys
 
-from delaygen import ngspice, trim
+from benches import ngspice
+from delaygen import trim
 
 TEMPLATE = "benches/delay.sp"
 ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")

@@ -95,7 +95,7 @@ def figures(logs_dir, table_path):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: python3 -m delaygen.flow_report LOGS_DIR CORNER_TABLE", file=sys.stderr)
+        print("usage: python3 -m benches.flow_report LOGS_DIR CORNER_TABLE", file=sys.stderr)
         return 2
     try:
         lines = figures(*argv)

@@ -1,0 +1,1 @@
+"""Drivers and post-processing of the benches: ngspice sessions, waveform and noise figures, flow reports."""

@@ -207,7 +207,7 @@ VB's time constant with the longer units, which is why VB has three decaps inste
 ## Model
 
 `delaygen/model.py` computes t_d(code) = t_start + (Q_ramp + Q_iout) / I(code) + t_lag(slope) +
-t_latch + t_shaper. The `model` bench (`delaygen/model_bench.py`) takes every term from block decks
+t_latch + t_shaper. The `model` bench (`benches/model_bench.py`) takes every term from block decks
 in `benches/model/` at the corner's own supply and temperature, on the extracted leaves with the
 top-level wire loads that the macro's flat extraction adds to them:
 
@@ -400,8 +400,8 @@ a delay that does not fall with the code stops the procedure with an error.
 | `spice/delay_generator.spice` | the hand-written top level, as LVS reads it |
 | `spice/wire_estimates.spice` | estimated wire loads of the top, inserted only into the copy that schematic runs simulate |
 | `layout/` | one Magic Tcl script per cell and one for the macro |
-| `benches/` | the sign-off benches (plain ngspice decks, and for the trim loop its sampler stand-in and the kit cells' extraction script), `cells/` with each drawn cell's own bench, `blocks/`, the leaves' design benches, and `model/`, the model's block benches |
-| `delaygen/` | the trim procedure, the trim bench, the trim loop bench, the jitter bench, the delay model and its bench, the mismatch model, the waveform and noise figures, and the flow report reader |
+| `delaygen/` | the product's Python: the tester's trim procedure (`trim.py`), the delay model (`model.py`), the model over mismatch draws (`mismatch_model.py`), the delay tables and Verilog view (`model_tables.py`), and the reader of the printed figures that the model and the tables take (`figures.py`) |
+| `benches/` | the sign-off benches (plain ngspice decks, and for the trim loop its sampler stand-in and the kit cells' extraction script), `cells/` with each drawn cell's own bench, `blocks/`, the leaves' design benches, and `model/`, the model's block benches; beside the decks, the benches' Python: the ngspice session, the drivers of the trim, model, jitter and trim loop benches and of `make model-mismatch`, the waveform and noise figures, and the flow report reader |
 | `scripts/` | set-up, netlisting, Magic and logic wrappers, the layout picture, and the step check (`step_check.py`) |
 | `rtl/` | the trim search (`trim_search.sv`) and its sampling flip-flop (`trim_sampler.sv`), and in `tb/` its testbench, reset test, behavioural macro model and the model's delay tables |
 | `flow/` | the stock OpenROAD flow's design configuration, constraints and run script for the trim search |
