@@ -53,14 +53,19 @@ def check_temperature(text, temp, name):
         raise ngspice.SimulationError(f"{name}: ngspice ran at {sorted(temps)} C, not {temp} C")
 
 
-def delay_deck(template, header, netlist, root, code, vdd, temp, top_given=False):
-    """The delay deck for a session, and the lines of its control block, which measure one delay."""
+def delay_deck(template, header, netlist, root, code, vdd, temp, top_given=False, params=None,
+               title="trim bench"):
+    """The delay deck for a session, and the lines of its control block, which measure one delay.
+
+    params sets more of the template's own .param lines, as code does.
+    """
     body = template.split("\n", 1)[1].replace("$ROOT", root)
-    body, count = re.subn(r"^\.param code=\S+$", f".param code={code}", body, flags=re.M)
-    if count != 1:
-        raise ngspice.SimulationError(f"{TEMPLATE} must hold exactly one '.param code=' line")
+    for name, value in {"code": code, **(params or {})}.items():
+        body, count = re.subn(rf"^\.param {re.escape(name)}=\S+$", f".param {name}={value}", body, flags=re.M)
+        if count != 1:
+            raise ngspice.SimulationError(f"{TEMPLATE} must hold exactly one '.param {name}=' line")
     body, recipe = session_body(body, TEMPLATE, top_given)
-    deck = "\n".join([f"* trim bench, from code {code} at {vdd} V and {temp} C",
+    deck = "\n".join([f"* {title}, from code {code} at {vdd} V and {temp} C",
                       condition_header(header, vdd, temp), f".include {netlist}", body])
     return deck, recipe
 
@@ -72,9 +77,10 @@ class DelaySession:
     them with alterparam and reset, which keeps the run's mismatch sample.
     """
 
-    def __init__(self, template, header, netlist, root, folder, top_given, name="trim_session"):
+    def __init__(self, template, header, netlist, root, folder, top_given, name="trim_session",
+                 title="trim bench"):
         self.template, self.header, self.netlist, self.root = template, header, netlist, root
-        self.top_given, self.name, self.folder = top_given, name, folder
+        self.top_given, self.name, self.folder, self.title = top_given, name, folder, title
         self.session, self.recipe = None, None
 
     def __enter__(self):
@@ -88,10 +94,10 @@ class DelaySession:
             self.session.close()
             self.session = None
 
-    def measure(self, code, vdd, temp):
+    def measure(self, code, vdd, temp, **params):
         if self.session is None:
             deck, self.recipe = delay_deck(self.template, self.header, self.netlist, self.root, code, vdd, temp,
-                                           self.top_given)
+                                           self.top_given, params, self.title)
             deck_path = os.path.join(self.folder, self.name + ".sp")
             with open(deck_path, "w") as handle:
                 handle.write(deck)
@@ -100,7 +106,9 @@ class DelaySession:
             lines = []
         else:
             # reset restores the deck's .temp, so the temperature follows it
-            lines = [f"alterparam code={code}", f"alterparam vdd={vdd}", "reset", f"option temp={temp}"]
+            settings = {"code": code, "vdd": vdd, **params}
+            lines = [f"alterparam {name}={value}" for name, value in settings.items()]
+            lines += ["reset", f"option temp={temp}"]
         text = self.session.command(lines + self.recipe + ["destroy all"])
         check_temperature(text, temp, f"code {code} at {vdd} V")
         return ngspice.read_figures(text, ["delay_ns"])["delay_ns"]

@@ -155,3 +155,13 @@ def test_trim_session_runs_each_delay_at_its_own_condition(trim_run):
     log = (trim_run / "trim_session.log").read_text()
     assert [float(temp) for temp in trim_bench.ANALYSIS_TEMP.findall(log)] == [27, -40, 85]
     assert (trim_run / "trim_session.sp").read_text().count(".param code=8") == 1
+
+
+def test_trim_deck_sets_more_params_of_the_template():
+    template = "* delay\n.param code=16\n.param edge=100p\n.control\ntran 30p 15n\n.endc\n"
+    deck, _ = trim_bench.delay_deck(template, HEADER, "cells.spice", "/root", 4, "1.8", "27",
+                                    params={"edge": "300p"}, title="trigger edge bench")
+    assert ".param code=4\n.param edge=300p\n" in deck
+    assert deck.startswith("* trigger edge bench, from code 4 at 1.8 V and 27 C\n")
+    with pytest.raises(ngspice.SimulationError):
+        trim_bench.delay_deck(template, HEADER, "cells.spice", "/root", 4, "1.8", "27", params={"width": "1n"})
