@@ -80,7 +80,7 @@ sim-%: netlists layout
 STEP_CHECK_BENCHES = vtrip trim recovery inversion delay code_sweep pulse_train jitter trim_loop
 
 step-check: netlists layout
-	$(PYTHON) scripts/step_check.py --corners tt,slow --record doc/step_check.rst $(STEP_CHECK_BENCHES)
+	$(PYTHON) scripts/step_check.py --corners tt,slow --record doc/step_check_record.rst $(STEP_CHECK_BENCHES)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -330,46 +330,12 @@ last line is `SIGNOFF PASS` is signed off. Today the run of `signoff/delay_gener
 | `make layout` | draws every cell and the macro in batch Magic into `build/layout`, with the macro's LEF and its Verilog view beside its GDS |
 | `make datasheet` | redraws `doc/figures/delay_vs_code.png` from the last sign-off run's logs |
 | `make tables` | rewrites the logic bench's delay tables and the Verilog view from the last sign-off run's model bench |
-| `make step-check` | each bench whose step was chosen by the accuracy check, at tt and slow, against the same decks at a 10 ps step, written to `doc/step_check.rst` |
+| `make step-check` | each bench whose step was chosen by the accuracy check, at tt and slow, against the same decks at a 10 ps step, written to `doc/step_check_record.rst` |
 | `make model-mismatch` | the model's trimmed delay over 10,000 mismatch draws at slow, from 200 block mismatch samples |
 
 `make sim-BENCH` runs one bench at typical while designing (for example `make sim-code_sweep`).
-`.ci/run` from a fresh clone with an empty HOME took 10.6 minutes and 63.5 CPU minutes (user plus
-system) at commit a988672, with the resized mirror and ramp, on a machine of the `chip` kind with
-8 cores, where the rows of `delay_generator.toml` took 552 s of wall time. Right after it on the
-same machine, commit bd4dd74, before the resize, took 11.9 minutes and 69.7 CPU minutes (624 s for
-those rows). The jitter bench's runs took about 1.0 minute in both, summed over its five corners.
-On an earlier machine of the same kind, `.ci/run` took 15.3 minutes and 92.8 CPU minutes at commit
-67aa891 (794 s for those rows) and 15.7 minutes and 95.1 CPU minutes at bd4dd74. The trees before
-67aa891 were not run again on those machines, so the figures that follow compare only among
-themselves. On an earlier machine of the same kind, `.ci/run` took 13.8 minutes and 77.8 CPU minutes at
-commit 9535b91. Right after it on
-the same machine, the tree before the trim loop (c5eb1ee, whose benches are those of d74e671) took
-10.7 minutes and 61.1 CPU minutes, and tree 7ef5b30, from before the steps were chosen by the step
-check, 20.4 minutes and 124.0 CPU minutes. Against 7ef5b30 the CPU ratio is 0.63 with the trim
-loop and 0.49 without it, so the aim of half the CPU of 7ef5b30 with the trim loop added is
-missed. The `trim_loop` bench took 25.9 CPU minutes for its five corners when run alone
-(`signoff sim signoff/delay_generator.toml trim_loop`, 5.4 minutes), because each corner runs
-1.51 us of the flat macro at a 30 ps step beside the Python procedure
-(`doc/notes/trim_loop-step.rst`). In the CI run the rows of `delay_generator.toml` took 738 s of
-wall time, and wake_settle and trim_loop the largest shares, about 24 and 20 minutes of run time.
-The earlier session's machine of the same kind ran d74e671 in 8.4 minutes and 47.8 CPU minutes
-and 7ef5b30 in 100.0 CPU minutes (0.48), so CPU minutes compare only between runs on one machine.
-
-The CPU went down by four means. Every changed step was chosen by `make step-check`, which
-compares each printed figure with the same deck at a 10 ps transient step or a 0.5 mV DC step
-(within 0.5 ps, or 0.1 % where that is larger) at tt and slow, and records both figures and the
-CPU time of each run in `doc/step_check.rst`. The DC sweeps of vtrip and of the inversion bench's
-static trip point run at 10 mV with the crossing interpolated, which took vtrip from 175 to 13
-CPU seconds a corner, and the jitter bench sweeps at 20 mV, then at 1 mV across the crossing. The delay decks stop the transient once OUT has
-risen, and the trim bench runs its two probes and its final delay in one ngspice session (alterparam
-and reset between them, which keep the run's mismatch sample). The mirror fault is caught by the
-mirror's own 32 operating points instead of the 32-code sweep at five corners. The check also found
-three steps too coarse, which are now finer (inversion at 10 ps, the code sweep first at 15 ps and,
-after the split ramp, at 10 ps (`doc/notes/code_sweep-step.rst`), the train of the pulse train at
-20 ps), and one bench, wake_settle, whose settle figure of the 8 to 24 write sits on its threshold
-at every step, so it keeps its 20 ps step (`doc/notes/wake_settle-knife_edge.rst`). The droop
-bench runs at 10 ps, the check's own reference step.
+`.ci/run` from a fresh clone with an empty HOME took CI_TIME_LINE.
+The history of CI times and the choice of each bench's step are in `doc/step_check.rst`.
 
 The configurations are `delay_generator.toml` (every row of the locked limits and the project's rows, on the extracted macro), `delay_generator_macro.toml` and one per leaf (the drawn
 cell's DRC, LVS and own rows), and `crossings.toml` (each leaf's own bench at the crossings of the
