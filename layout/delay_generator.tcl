@@ -63,8 +63,10 @@ proc net {name layer x y} {
 drc off
 load delay_generator -quiet
 box values 0um 0um 60um 70um
-erase
-erase labels
+
+# clear the old cell, subcells too, so that a leaf that moved is not placed twice
+select area
+delete
 
 # placement: the row 3 um in from the supply straps, the mirror above with its IOUT pad over the ramp's
 set row_x 3.0
@@ -79,7 +81,7 @@ set height [expr {$top_y + 2.0}]
 place ramp_node $row_x 0
 place trip_inverter [expr {$row_x + 9.6}] 0
 place trigger_control [expr {$row_x + 13.2}] 0
-place pulse_shaper [expr {$row_x + 32.72}] 0
+place pulse_shaper [expr {$row_x + 33.49}] 0
 place mirror_trim $mirror_x $mirror_y
 
 # RAMP, ramp_node to trip_inverter, on met3 only
@@ -119,10 +121,10 @@ stack 16.75 7.51
 wire m3 15.55 7.51 16.75 7.51
 
 # LATCHED, trigger_control to pulse_shaper
-stack 35.17 5.83
-stack 36.37 5.6
-wire m3 35.17 5.83 36.37 5.83
-wire m3 36.37 5.6 36.37 5.83
+stack 35.94 5.83
+stack 37.14 5.6
+wire m3 35.94 5.83 37.14 5.83
+wire m3 37.14 5.6 37.14 5.83
 
 # IOUT straight up to the mirror
 stack 9.5 12.6 m4
@@ -130,10 +132,10 @@ stack 9.5 [expr {$mirror_y + 1.2}] m4
 wire m4 9.5 12.6 9.5 [expr {$mirror_y + 1.2}]
 
 # TRIG and OUT down to the bottom edge
-stack 29.51 3.2 m4
-wire m4 29.51 0.2 29.51 3.2
-stack 41.07 5.2 m4
-wire m4 41.07 0.2 41.07 5.2
+stack 29.51 4.15 m4
+wire m4 29.51 0.2 29.51 4.15
+stack 41.84 5.2 m4
+wire m4 41.84 0.2 41.84 5.2
 
 # EN from the control up over the mirror to its own pad at the top edge
 set pad_y [expr {$mirror_y + 47.35}]
@@ -172,7 +174,7 @@ net TRIP m4 15.55 5.5
 net DIS m4 13.85 3.0
 net DIS_B m4 14.7 7.1
 net PRE_B m4 16.75 9.0
-net LATCHED m3 35.8 5.83
+net LATCHED m3 36.5 5.83
 net IOUT m4 9.5 14.5
 
 # ports in the order of the top netlist
@@ -185,7 +187,7 @@ foreach name {TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF} {
 }
 set x $pad_x(IREF)
 pin IREF m4 [expr {$x - 0.2}] [expr {$height - 0.6}] [expr {$x + 0.2}] $height
-pin OUT m4 40.87 0 41.27 0.6
+pin OUT m4 41.64 0 42.04 0.6
 pin VDD m2 1.4 20.0 2.2 21.0 power
 pin VSS m1 0 2.0 0.8 3.0 ground
 

@@ -1,13 +1,16 @@
 # trigger_control: a PMOS row over an NMOS row, nets on met2 tracks between them
 
-set width 19.52
+set width 20.29
 set height 14.0
 set nbase 1.0
 set ptop 10.3
+set prow 2.0
 
-# gate columns, left to right
-set pitches {0.84 0.84 0.84 0.84 1.2 0.84 0.84 0.84 0.84 0.84 0.84 1.2 0.84 1.4 0.84 0.84 1.2 0.84}
-set col(1) 1.52
+# gate columns, left to right. A signal contact between two gates needs 0.84 um,
+# because its met1 runs past the gates' via pads. A supply contact or a series
+# node needs 0.5 (0.56 where the widths differ), and 1.4 separates two strips.
+set pitches {0.5 0.84 0.56 0.84 0.84 0.84 0.5 0.84 0.56 0.84 0.56 0.84 0.5 1.4 0.84 0.5 0.84 1.4 0.56 0.84 1.4 0.56}
+set col(1) 1.445
 set index 1
 foreach pitch $pitches {
     set col([expr {$index + 1}]) [expr {$col($index) + $pitch}]
@@ -15,18 +18,20 @@ foreach pitch $pitches {
 }
 
 # met2 tracks; the left pads sit on every other one, 0.5 um apart
+set track(EN) 3.2
 set track(PRE_B) 4.15
+set track(TRIG) 4.15
 set track(set_mid) 4.15
 set track(ARM_B) 4.71
 set track(DIS) 5.27
 set track(DIS_EARLY) 5.27
+set track(ARMED) 5.27
 set track(LATCHED) 5.83
 set track(DIS_B) 6.39
+set track(ARMED_B) 6.39
 set track(ARM) 6.39
 set track(LATCH_B) 6.95
 set track(TRIP) 7.51
-set track(EN) 3.2
-set track(TRIG) 3.2
 
 set terms {}
 set gates {}
@@ -51,10 +56,14 @@ proc max {a b} {
     return [expr {$a > $b ? $a : $b}]
 }
 
+# A PMOS wider than the row grows up into the free space under the n-tap.
 proc yspan {type w} {
-    global nbase ptop
+    global nbase ptop prow
     if {$type eq "n"} {
         return [list $nbase [expr {$nbase + $w}]]
+    }
+    if {$w > $prow} {
+        return [list [expr {$ptop - $prow}] [expr {$ptop - $prow + $w}]]
     }
     return [list [expr {$ptop - $w}] $ptop]
 }
@@ -91,7 +100,7 @@ proc contact {type net x w} {
 # uncontacted series node. Where two gates differ in width the wide part of
 # the diffusion stops past the contact, so the narrow gate keeps its own W.
 proc strip {type items} {
-    global col gates pcspan nbase ptop
+    global col gates pcspan nbase ptop prow
     set count [llength $items]
     set wmax 0
     for {set i 1} {$i < $count} {incr i 2} {
@@ -124,6 +133,10 @@ proc strip {type items} {
         set wide [max $w $wnext]
         diff $type [expr {$x + 0.075}] [expr {$xnext - 0.075}] $narrow
         set reach [expr {$term eq "-" ? 0.0 : 0.125}]
+        # the wide diffusion runs 0.25 past its own gate (poly.7)
+        if {$term eq "-"} {
+            set reach [expr {max(0.0, 0.325 - ($xnext - $x) / 2.0)}]
+        }
         if {$w > $wnext} {
             diff $type [expr {$x + 0.075}] [expr {$xm + $reach}] $w
         } elseif {$wnext > $w} {
@@ -142,8 +155,9 @@ proc strip {type items} {
             set pc1 [expr {$nbase + $wmax + 0.3}]
             rect poly [expr {$x - 0.075}] [expr {$nbase - 0.13}] [expr {$x + 0.075}] [expr {$pc1 + 0.25}]
         } else {
-            set pc1 [expr {$ptop - $wmax - 0.3 - 0.17}]
-            rect poly [expr {$x - 0.075}] [expr {$pc1 - 0.08}] [expr {$x + 0.075}] [expr {$ptop + 0.13}]
+            set pc1 [expr {$ptop - min($wmax, $prow) - 0.3 - 0.17}]
+            set top [lindex [yspan p $w] 1]
+            rect poly [expr {$x - 0.075}] [expr {$pc1 - 0.08}] [expr {$x + 0.075}] [expr {$top + 0.13}]
         }
         rect poly [expr {$x - 0.135}] [expr {$pc1 - 0.08}] [expr {$x + 0.135}] [expr {$pc1 + 0.25}]
         rect li [expr {$x - 0.085}] [expr {$pc1 - 0.08}] [expr {$x + 0.085}] [expr {$pc1 + 0.25}]
@@ -191,12 +205,11 @@ proc route {net args} {
     paint m2
 }
 
-proc pad {net x {shift 0}} {
+proc pad {net x {half 0.3}} {
     global track pads
     set y $track($net)
-    set x [expr {$x + $shift}]
-    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    set pads($net) [list $x $y]
+    rect m2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set pads($net) [list $x $y $half]
 }
 
 drc off
@@ -205,21 +218,27 @@ box values 0um 0um [um $width] [um $height]
 erase
 erase labels
 
-# The W = 4 and W = 3 devices and their partners are split into two fingers,
-# which LVS merges, so that the rows stay 2 um tall.
+# The W = 4 dump inverter and the W = 4 early TRIP device are split into two
+# fingers, which LVS merges, so that the rows stay 2 um tall. The W = 3 LATCHED
+# PMOS is one finger grown up into the free space under the n-tap.
 
-# PRE_B = NOR2, DIS = NOR3, DIS_EARLY = NOR3 with the dump inverter, ARM inverter.
+# DIS = NOR3, PRE_B = NOR2, DIS_EARLY = NOR3 with the dump inverter, arm NAND3.
 # ARM_B's PMOS sits at each NOR output, so the series nodes above it rest at VDD.
-strip p {PRE_B {1 ARM_B 2} - {2 LATCHED 2} VDD {3 TRIP 1.5} - {4 LATCHED 2} - {5 ARM_B 2} DIS}
-strip n {VSS {1 ARM_B 0.5} PRE_B {2 LATCHED 1} VSS {3 TRIP 1} DIS {4 LATCHED 0.42} VSS {5 ARM_B 0.42} DIS}
-strip p {DIS_EARLY {7 ARM_B 2} - {8 LATCHED 2} - {9 TRIP 1} VDD {10 DIS_EARLY 2} DIS_B {11 DIS_EARLY 2} VDD {12 ARM_B 0.84} ARM}
-strip n {VSS {6 TRIP 2} DIS_EARLY {7 ARM_B 0.42} VSS {8 LATCHED 0.42} DIS_EARLY {9 TRIP 2} VSS {10 DIS_EARLY 0.5} DIS_B {11 DIS_EARLY 0.5} VSS {12 ARM_B 0.42} ARM}
+strip p {DIS {1 ARM_B 2} - {2 LATCHED 2} - {3 TRIP 1.5} VDD {4 LATCHED 2} - {5 ARM_B 2} PRE_B}
+strip n {DIS {1 ARM_B 0.42} VSS {2 LATCHED 0.42} DIS {3 TRIP 1} VSS {4 LATCHED 1} PRE_B {5 ARM_B 0.5} VSS {6 TRIP 2} DIS_EARLY {7 ARM_B 0.42} VSS {8 LATCHED 0.42} DIS_EARLY {9 TRIP 2} VSS {10 DIS_EARLY 0.5} DIS_B {11 DIS_EARLY 0.5} VSS {12 ARMED 2} - {13 EN 2} - {14 TRIG 1} ARM_B}
+strip p {DIS_EARLY {7 ARM_B 2} - {8 LATCHED 2} - {9 TRIP 1} VDD {10 DIS_EARLY 2} DIS_B {11 DIS_EARLY 2} VDD {12 ARMED 0.42} ARM_B {13 EN 1} VDD {14 TRIG 1} ARM_B}
 
-# arm NAND2, stop latch, LATCHED inverter
-strip p {VDD {13 EN 1} ARM_B {14 TRIG 1} VDD {15 ARM 0.42} LATCH_B {16 TRIP 0.84} - {17 LATCHED 0.84} VDD {18 LATCH_B 1.5} LATCHED {19 LATCH_B 1.5} VDD}
-strip n {VSS {13 EN 1} - {14 TRIG 1} ARM_B}
-strip n {LATCH_B {15 ARM 1} set_mid {16 TRIP 1} VSS {17 LATCHED 0.42} set_mid}
-strip n {VSS {18 LATCH_B 0.5} LATCHED {19 LATCH_B 0.5} VSS}
+# arming latch
+strip p {VDD {15 ARMED_B 0.42} ARMED {16 TRIG 0.42} VDD {17 ARMED 0.42} ARMED_B {18 EN 0.42} VDD}
+strip n {ARMED {15 ARMED_B 0.42} - {16 TRIG 0.42} VSS {17 ARMED 0.42} - {18 EN 0.42} ARMED_B}
+
+# stop latch
+strip p {VDD {19 LATCHED 0.84} - {20 TRIP 0.84} LATCH_B {21 ARM 0.42} VDD}
+strip n {set_mid {19 LATCHED 0.42} VSS {20 TRIP 1} set_mid {21 ARM 1} LATCH_B}
+
+# ARM and LATCHED inverters
+strip p {ARM {22 ARM_B 0.84} VDD {23 LATCH_B 3} LATCHED}
+strip n {ARM {22 ARM_B 0.42} VSS {23 LATCH_B 1} LATCHED}
 
 # wiring
 set left 0.55
@@ -230,13 +249,16 @@ foreach net {PRE_B DIS DIS_B TRIP} {
 }
 route LATCHED $right
 pad LATCHED $right
-foreach net {ARM_B DIS_EARLY ARM LATCH_B set_mid} {
+foreach net {ARM_B DIS_EARLY ARM LATCH_B set_mid ARMED ARMED_B} {
     route $net
 }
-route EN
-pad EN $col(13) -0.15
-route TRIG
-pad TRIG $col(14) 0.15
+
+# EN and TRIG pads where the macro lands on them, TRIG's smaller because it
+# sits between two tracks
+route EN 12.17
+pad EN 12.17
+route TRIG 13.31
+pad TRIG 13.31 0.25
 
 # gate lines on li, from the NMOS poly contact to the PMOS one or to the track
 foreach column [array names pcspan] {
@@ -267,8 +289,8 @@ foreach item $cuts {
 
 # ports in the order of the schematic
 foreach net {TRIG EN TRIP PRE_B DIS DIS_B LATCHED} {
-    lassign $pads($net) x y
-    box values [um [expr {$x - 0.3}]] [um [expr {$y - 0.3}]] [um [expr {$x + 0.3}]] [um [expr {$y + 0.3}]]
+    lassign $pads($net) x y half
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
     label $net c metal2
     port make
 }

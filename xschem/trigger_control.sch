@@ -15,7 +15,8 @@ C {opin.sym} -400 -200 0 0 {name=p_DIS_B lab=DIS_B}
 C {opin.sym} -400 -160 0 0 {name=p_LATCHED lab=LATCHED}
 C {iopin.sym} -400 -120 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -400 -80 0 0 {name=p_VSS lab=VSS}
-T {arm gate} 0 -550 0 0 0.3 0.3 {}
+T {arm gate, ARM_B = NAND3(TRIG, EN, ARMED)} 0 -550 0 0 0.3 0.3 {}
+T {TRIG device at the output, so the stack below it rests at VSS while armed} 0 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Marm_trig_p
 L=0.15
 W=1
@@ -75,7 +76,7 @@ C {lab_pin.sym} 20 0 0 1 {name=l12 lab=VSS}
 T {W=1: light load on the TRIG pin} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=Marm_en_n
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,9 +90,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 120 0 1 {name=l13 lab=arm_mid}
 C {lab_pin.sym} -20 150 0 0 {name=l14 lab=EN}
-C {lab_pin.sym} 20 180 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 20 180 0 1 {name=l15 lab=arm_low}
 C {lab_pin.sym} 20 150 0 1 {name=l16 lab=VSS}
-T {W=1: in series with the TRIG device} -60 195 0 0 0.2 0.2 {}
+T {W=2: with ARMED's W=2 below, the stack under TRIG is as strong as the old W=1} -60 195 0 0 0.2 0.2 {}
 T {ARM} 450 -550 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 -300 0 0 {name=Marm_p
 L=0.15
@@ -632,3 +633,196 @@ C {lab_pin.sym} 3080 0 0 0 {name=l118 lab=LATCH_B}
 C {lab_pin.sym} 3120 30 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 3120 0 0 1 {name=l120 lab=VSS}
 T {W=1: LATCHED fall untimed} 3040 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -450 0 0 {name=Marm_armed_p
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -480 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 180 -450 0 0 {name=l130 lab=ARMED}
+C {lab_pin.sym} 220 -420 0 1 {name=l131 lab=ARM_B}
+C {lab_pin.sym} 220 -450 0 1 {name=l132 lab=VDD}
+T {minimum: holds ARM_B only while disarmed} 140 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Marm_armed_n
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 270 0 1 {name=l133 lab=arm_low}
+C {lab_pin.sym} -20 300 0 0 {name=l134 lab=ARMED}
+C {lab_pin.sym} 20 330 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 20 300 0 1 {name=l136 lab=VSS}
+T {W=2: third in the stack, keeps the TRIG edge of ARM_B} -60 345 0 0 0.2 0.2 {}
+T {arming latch: ARMED = NAND(TRIG, ARMED_B), ARMED_B = NAND(EN, ARMED)} 0 450 0 0 0.3 0.3 {}
+T {TRIG low with EN high arms it and EN low disarms it, so EN rising during a trigger starts no delay} 0 480 0 0 0.2 0.2 {}
+T {With EN high ARMED holds through TRIG edges. With EN low ARMED follows TRIG, about 1 uA at a 50 MHz trigger.} 0 505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=Marmed_trig_p
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 620 0 1 {name=l137 lab=VDD}
+C {lab_pin.sym} -20 650 0 0 {name=l138 lab=TRIG}
+C {lab_pin.sym} 20 680 0 1 {name=l139 lab=ARMED}
+C {lab_pin.sym} 20 650 0 1 {name=l140 lab=VDD}
+T {minimum: light load on the TRIG pin} -60 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 650 0 0 {name=Marmed_hold_p
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 620 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 180 650 0 0 {name=l142 lab=ARMED_B}
+C {lab_pin.sym} 220 680 0 1 {name=l143 lab=ARMED}
+C {lab_pin.sym} 220 650 0 1 {name=l144 lab=VDD}
+T {minimum: static hold} 140 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=Marmed_hold_n
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 820 0 1 {name=l145 lab=ARMED}
+C {lab_pin.sym} -20 850 0 0 {name=l146 lab=ARMED_B}
+C {lab_pin.sym} 20 880 0 1 {name=l147 lab=armed_mid}
+C {lab_pin.sym} 20 850 0 1 {name=l148 lab=VSS}
+T {minimum, at ARMED so that TRIG edges move no charge on it} -60 895 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=Marmed_trig_n
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 970 0 1 {name=l149 lab=armed_mid}
+C {lab_pin.sym} -20 1000 0 0 {name=l150 lab=TRIG}
+C {lab_pin.sym} 20 1030 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 20 1000 0 1 {name=l152 lab=VSS}
+T {minimum: light load on the TRIG pin} -60 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 450 650 0 0 {name=Mdisarm_en_p
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 470 620 0 1 {name=l153 lab=VDD}
+C {lab_pin.sym} 430 650 0 0 {name=l154 lab=EN}
+C {lab_pin.sym} 470 680 0 1 {name=l155 lab=ARMED_B}
+C {lab_pin.sym} 470 650 0 1 {name=l156 lab=VDD}
+T {minimum: EN is static} 390 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 650 0 0 {name=Mdisarm_armed_p
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 670 620 0 1 {name=l157 lab=VDD}
+C {lab_pin.sym} 630 650 0 0 {name=l158 lab=ARMED}
+C {lab_pin.sym} 670 680 0 1 {name=l159 lab=ARMED_B}
+C {lab_pin.sym} 670 650 0 1 {name=l160 lab=VDD}
+T {minimum: static hold} 590 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 850 0 0 {name=Mdisarm_en_n
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 470 820 0 1 {name=l161 lab=ARMED_B}
+C {lab_pin.sym} 430 850 0 0 {name=l162 lab=EN}
+C {lab_pin.sym} 470 880 0 1 {name=l163 lab=disarm_mid}
+C {lab_pin.sym} 470 850 0 1 {name=l164 lab=VSS}
+T {minimum: EN is static} 390 895 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 1000 0 0 {name=Mdisarm_armed_n
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 470 970 0 1 {name=l165 lab=disarm_mid}
+C {lab_pin.sym} 430 1000 0 0 {name=l166 lab=ARMED}
+C {lab_pin.sym} 470 1030 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 470 1000 0 1 {name=l168 lab=VSS}
+T {minimum: static hold} 390 1045 0 0 0.2 0.2 {}
