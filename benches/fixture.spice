@@ -4,6 +4,9 @@
 .param en_at=0 write_at=1 code_from=code
 .func trimbit(c, k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 
+* EN drops again from en_fall to en_rise and from en_fall2 to en_rise2; the defaults lie past every run
+.param en_fall=1 en_rise=2 en_fall2=3 en_rise2=4
+
 * VDD steps by droop and the macro's VSS by ground at droop_at, with 100 ps edges; the defaults hold both
 .param droop=0 ground=0 droop_at=1
 
@@ -15,7 +18,9 @@ RIREF iref 0 5meg
 CIREF iref 0 0.5p
 
 * static pins through 10k
-VEN en_src 0 pwl(0 {vdd*(en_at<=0)} {en_at+1p} {vdd*(en_at<=0)} {en_at+101p} {vdd})
+VEN en_src 0 pwl(0 {vdd*(en_at<=0)} {en_at+1p} {vdd*(en_at<=0)} {en_at+101p} {vdd}
++ {en_fall} {vdd} {en_fall+100p} 0 {en_rise} 0 {en_rise+100p} {vdd}
++ {en_fall2} {vdd} {en_fall2+100p} 0 {en_rise2} 0 {en_rise2+100p} {vdd})
 REN en_src en 10k
 VTRIM4 trim4_src 0 pwl(0 {vdd*trimbit(code_from,4)} {write_at} {vdd*trimbit(code_from,4)} {write_at+100p} {vdd*trimbit(code,4)})
 VTRIM3 trim3_src 0 pwl(0 {vdd*trimbit(code_from,3)} {write_at} {vdd*trimbit(code_from,3)} {write_at+100p} {vdd*trimbit(code,3)})

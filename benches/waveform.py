@@ -305,6 +305,107 @@ def loop_figures(time, trig, out, start, done, pins, vdd, after=3):
     return {"code": codes.pop(), "delay_ns": later[-1][1] * 1e9, "triggers": counted}
 
 
+# a trigger 5 ns after EN rises takes up to 11.1 ns at sf, since the mirror is still waking (4.8 to 5.3 ns awake)
+START_WINDOW = 20e-9
+
+
+def output_pulses(time, out, vdd):
+    """(rise, peak) of every excursion of OUT above 10 % of VDD, one still high at either end of the record included."""
+    level = 0.1 * vdd
+    rises = list(crossings(time, out, level))
+    falls = list(crossings(time, out, level, rising=False))
+    if out[0] > level:
+        rises.insert(0, time[0])
+    if out[-1] > level:
+        falls.append(time[-1])
+    pulses = []
+    for rise, fall in zip(rises, falls):
+        inside = (time >= rise) & (time <= fall)
+        pulses.append((rise, float(numpy.max(out[inside]))))
+    return pulses
+
+
+def en_edges_figures(time, trig, enable, out, vdd, window=START_WINDOW):
+    """Output pulses that no enabled TRIG rising edge started, enabled edges that started none, and the first delay.
+
+    An edge starts a pulse if EN is high at the edge, the edge is the last one before the
+    pulse rises, and it lies at most `window` before that rise; each edge starts one pulse
+    at most. A runt never reaches VDD/2, so it counts as a spurious pulse where nothing
+    started it and as a missed one where an edge did. Only an edge with EN high from the
+    TRIG fall before it to the fall after it must start a pulse.
+    """
+    half = vdd / 2
+    rises = crossings(time, trig, half)
+    falls = crossings(time, trig, half, rising=False)
+    if len(rises) == 0:
+        raise WaveformError("no trigger edge")
+    enabled = numpy.interp(rises, time, enable) > half
+
+    # pulses and the edges that started them
+    started, spurious, runts = {}, 0, 0
+    for rise, peak in output_pulses(time, out, vdd):
+        runts += peak < half
+        before = numpy.nonzero(rises < rise)[0]
+        index = int(before[-1]) if len(before) else None
+        if index is not None and enabled[index] and rise - rises[index] <= window and index not in started:
+            started[index] = peak
+        else:
+            spurious += 1
+
+    # edges that must start a pulse
+    missed, checked = 0, 0
+    for index, rise in enumerate(rises):
+        before, after = falls[falls < rise], falls[falls > rise]
+        start = before[-1] if len(before) else time[0]
+        stop = after[0] if len(after) else time[-1]
+        span = (time >= start) & (time <= stop)
+        if numpy.all(enable[span] > half):
+            checked += 1
+            missed += started.get(index, 0) < half
+    if checked == 0:
+        raise WaveformError("no trigger with EN high around it")
+
+    # the first trigger after EN rises with TRIG low
+    woken = [at for at in crossings(time, enable, half) if numpy.interp(at, time, trig) < half]
+    later = numpy.nonzero(rises > woken[0])[0] if woken else []
+    if len(later) == 0:
+        raise WaveformError("no trigger follows a rise of EN with TRIG low")
+    index = int(later[0])
+    stop = rises[index + 1] if index + 1 < len(rises) else time[-1]
+    edges = crossings(time, out, half)
+    edges = edges[(edges > rises[index]) & (edges <= stop)]
+    if len(edges) == 0:
+        raise WaveformError(f"the first trigger after EN rose, at {rises[index] * 1e9:.3f} ns, gave no output edge")
+    return {"spurious_pulses": spurious, "missed_pulses": missed, "runt_pulses": runts,
+            "first_delay_ns": (edges[0] - rises[index]) * 1e9}
+
+
+def en_low_currents(time, trig, enable, supply_current, vdd, settle_periods=2):
+    """Supply current with EN low, TRIG static and toggling, before EN first rises.
+
+    The static window is the second half of the time before the first TRIG edge, less
+    1 ns. The toggling window runs over whole periods of the train of TRIG edges before EN
+    rises, from the edge after `settle_periods` periods to the last edge of the train.
+    """
+    half = vdd / 2
+    rises = crossings(time, trig, half)
+    woken = crossings(time, enable, half)
+    train = rises[rises < woken[0]] if len(woken) else rises
+    if len(train) < settle_periods + 2:
+        raise WaveformError(f"{len(train)} trigger edges before EN rises, expected at least {settle_periods + 2}")
+    periods = numpy.diff(train)
+    if periods.max() - periods.min() > 0.01 * periods.mean():
+        raise WaveformError("the triggers before EN rises are not periodic")
+    windows = {"idd_en_low_static_ua": (train[0] / 2, train[0] - 1e-9),
+               "idd_en_low_toggle_ua": (train[settle_periods], train[-1])}
+    figures = {}
+    for name, (start, stop) in windows.items():
+        if numpy.any(enable[(time >= start) & (time <= stop)] > half):
+            raise WaveformError(f"EN is high inside the window of {name}")
+        figures[name] = -average(time, supply_current, start, stop) * 1e6
+    return figures
+
+
 DROOP_RECORDS = ("clean", "vdd_dip", "vdd_rise", "vss_rise", "vss_dip")
 
 
@@ -475,6 +576,13 @@ def main(argv=None):
             wake, vdd = record("wake_code16", "v(en_src)")
             writes = {(15, 16): record("write_15_16", "v(trim4_src)")[0], (8, 24): record("write_8_24", "v(trim4_src)")[0]}
             print_figures(settle_figures(steady, wake, writes, vdd))
+        elif argv == ["en_edges"]:
+            table = read_table(os.path.join(folder, "en_edges"),
+                               ["time", "v(trig)", "v(en)", "v(out)", "v(vdd)", "i(vdd)"])
+            signals = (table["time"], table["v(trig)"], table["v(en)"])
+            vdd = float(table["v(vdd)"][0])
+            print_figures(en_edges_figures(*signals, table["v(out)"], vdd))
+            print_figures(en_low_currents(*signals, table["i(vdd)"], vdd))
         elif argv == ["code_sweep"]:
             with open(os.path.join(folder, "run.log")) as handle:
                 print_figures(step_figures(read_sweep(handle.read())))
@@ -485,7 +593,7 @@ def main(argv=None):
             with open(os.path.join(folder, "run.log")) as handle:
                 print_figures(inversion_figures(handle.read()))
         else:
-            print("usage: python3 -m benches.waveform pulse_train|recovery|droop|wake_settle|code_sweep|mirror_steps|inversion", file=sys.stderr)
+            print("usage: python3 -m benches.waveform pulse_train|recovery|droop|wake_settle|en_edges|code_sweep|mirror_steps|inversion", file=sys.stderr)
             return 2
     except (WaveformError, OSError) as error:
         print(f"waveform: {error}", file=sys.stderr)

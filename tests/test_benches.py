@@ -19,7 +19,7 @@ def known_delay_ns(code):
 def fake_root(tmp_path):
     """A project root whose top level is the stand-in."""
     for name in ("benches/delay.sp", "benches/code_sweep.sp", "benches/pulse_train.sp", "benches/recovery.sp",
-                 "benches/fixture.spice"):
+                 "benches/en_edges.sp", "benches/fixture.spice"):
         os.makedirs(tmp_path / os.path.dirname(name), exist_ok=True)
         shutil.copy(os.path.join(ROOT, name), tmp_path / name)
     os.makedirs(tmp_path / "spice")
@@ -81,6 +81,28 @@ def test_recovery_deck(fake_root):
     figures = waveform.recovery_figures(records, 1.8)
     assert figures["quarter_step_ps"] == pytest.approx(12.5, rel=0.01)
     assert figures["low_min_ns"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_en_edges_deck(fake_root, capsys, monkeypatch):
+    # the stand-in ignores EN, so every trigger with EN low gives a pulse: eight in the train,
+    # the held one and three while EN is low
+    run_deck(fake_root, "en_edges.sp")
+    monkeypatch.setenv("SIGNOFF_DIR", str(fake_root))
+    assert waveform.main(["en_edges"]) == 0
+    figures = ngspice.read_figures(capsys.readouterr().out, ["spurious_pulses", "missed_pulses", "first_delay_ns",
+                                                              "idd_en_low_static_ua", "idd_en_low_toggle_ua"])
+    assert figures["spurious_pulses"] == 12
+    assert figures["missed_pulses"] == 0
+    assert figures["first_delay_ns"] == pytest.approx(known_delay_ns(16), abs=0.01)
+    assert figures["idd_en_low_static_ua"] == pytest.approx(100, rel=0.01)
+    assert figures["idd_en_low_toggle_ua"] == pytest.approx(100, rel=0.01)
+
+    # EN's edges as the fixture placed them
+    table = waveform.read_table(str(fake_root / "en_edges"), ["time", "v(en)"])
+    rises = waveform.crossings(table["time"], table["v(en)"], 0.9)
+    falls = waveform.crossings(table["time"], table["v(en)"], 0.9, rising=False)
+    assert rises * 1e9 == pytest.approx([204, 315, 410], abs=0.5)
+    assert falls * 1e9 == pytest.approx([297.5, 350], abs=0.5)
 
 
 @pytest.fixture
