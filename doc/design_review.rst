@@ -328,3 +328,59 @@ Q6).
        current rises by 18 % instead (about 7 uA of supply).
      - ``mirror_trim`` row ``area``: 41.51 x 47.80 um, 1984 um2. ``supply_current`` 98.5 uA at tt
        against 91.7 uA before.
+
+The same fifth reading ran the extracted macro under two conditions that no row set, the trigger's
+edge and EN's edges around a trigger (H8, H10), and tried a small input stage against the edge
+term (Q7, Q8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H8
+     - Slower trigger edges add delay, because TRIG drives the gate that makes ARM_B and each
+       stage's delay grows with its input's edge. Against 100 ps edges at the source, at code 16,
+       300 ps edges added about 0.8 % at tt, 500 ps edges 1.4 % and 1 ns edges 2.6 %.
+     - an on-chip edge that differs from the tester's eats the trim window
+     - The edge is specified instead of bounded. The production trim takes the edge term out
+       when trim and use share the edge, and what it leaves is the term's move over supply and
+       temperature. The datasheet gives the curve at every corner and the rule for the edge at
+       the pin.
+     - ``trigger_edge`` bench at every corner, at 1.8 V and 27 C for the curve and over the nine
+       supply and temperature points for the 300 ps term, and the project row
+       ``trigger_edge_residual`` (the term's largest move, at most a quarter of the smallest code
+       step). EDGE_FIGURES
+   * - H10
+     - EN rising while TRIG is high started a delay from EN's edge, since ARM_B was NAND(TRIG,
+       EN). With TRIG high for 30 ns and EN rising 4 ns in, OUT rose 7.8, 12.3, 6.0, 14.4 and
+       6.0 ns after EN at tt, slow, fast, sf and fs, mid-wake, and stayed high until TRIG fell.
+     - EN is asynchronous, so about every other wake-up would send the column ADC a sample with
+       no trigger edge
+     - A NAND latch in trigger_control arms the macro while TRIG is low with EN high and is
+       cleared by EN low, and ARM_B is NAND3(TRIG, EN, ARMED) (``doc/notes/trigger_control-en_edge.rst``).
+       The stop latch, the precharge and OUT's gating are unchanged, and the cell grew from
+       273.3 to 284.1 um2 within its 290 um2.
+     - ``en_edges`` bench at every corner and the project rows ``spurious_pulses`` and
+       ``missed_pulses``: 0 and 0 at every corner on the redrawn macro, against 2 and 0 before.
+       The first trigger after EN rises still gives its pulse, 4.37, 8.70, 4.29, 11.08 and
+       4.11 ns after TRIG at tt, slow, fast, sf and fs, inside the wake-up
+       (``doc/notes/en_edges-wake_trigger.rst``).
+   * - Q7
+     - An input stage balanced at VDD/2 ahead of the gate leaves most of the edge term: 500 ps
+       edges still added 0.9 % at tt and 1.8 % at slow, and one width ratio puts the threshold at
+       0.44 VDD at sf and 0.56 VDD at fs.
+     - a bound on the edge term could not be met this way
+     - No input stage and no bound on the edge term itself, as H8.
+     - As H8.
+   * - Q8
+     - The same stage added 0.8 uA at 50 MHz, since the gate's input is then charged from VDD
+       instead of the TRIG source, and 73 ps at tt and 113 ps at slow, about 1.3 codes of reach.
+     - erodes the supply and reach budgets
+     - Dropped with Q7. The arming latch of H10 adds no stage on the path from TRIG to ARM_B,
+       only one series device under TRIG's, widened so that the edge stays as fast as before.
+     - ``supply_current`` and the trim codes at every corner, SUPPLY_FIGURES

@@ -11,9 +11,13 @@ a cascoded NMOS mirror sinks I(code) = (50 + code) x 0.714 uA from RAMP, so RAMP
 constant slope until the trip inverter switches near VDD/2. The trip sets a stop latch, which
 turns the discharge off at once (so the capacitor stays in inversion) and drives OUT high through
 the pulse shaper. OUT falls when TRIG falls. The delay is then about C (VDD - V_trip) / I plus a
-fixed gate delay of 0.7 to 1.2 ns, and the 5-bit trim code sets I. Once the latch is set the
+fixed gate delay of 0.7 to 1.2 ns, and the 5-bit trim code sets I. Once the stop latch is set the
 precharge switch turns on again, so RAMP is back at VDD long before TRIG falls and the trip
 inverter draws no current while a trigger is held.
+
+Only a TRIG rising edge starts a ramp. A second latch in trigger_control arms the macro while TRIG
+is low with EN high and is cleared by EN low, so EN rising while TRIG is already high starts
+nothing, and the first delay after EN rises starts at the next TRIG rising edge.
 
 Because most of the ramp capacitance sits between RAMP and VDD, a step of VDD during the ramp
 moves RAMP with it, and the delay holds within 0.8 % for a 50 mV step where it moved 2 to 4 % with
@@ -25,9 +29,9 @@ supply is that of a capacitor to VSS, because RAMP still falls from VDD to the t
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; VSS is the only substrate tie |
-| TRIG | input | rising edge starts the delay; high at least 8 ns, low at least 1 ns (see the recovery row), any longer high gives one pulse |
+| TRIG | input | rising edge starts the delay if EN was high while TRIG was last low; high at least 8 ns, low at least 1 ns (see the recovery row), any longer high gives one pulse; the delay grows with a slower edge (see Trigger edge) |
 | IREF | input | 10 uA sunk from the chip's reference; the pin sits near 1.1 to 1.2 V |
-| EN | input | high enables; low stops the output branches and holds OUT low, the reference stays biased from IREF; wait 200 ns after EN rises |
+| EN | input | high enables; low stops the output branches and holds OUT low, the reference stays biased from IREF; EN rising while TRIG is high starts no delay, and the first delay starts at the next TRIG rising edge; wait 200 ns after EN rises |
 | TRIM4..TRIM0 | input | static binary trim code, 16 at mid range; wait 200 ns after a write |
 | OUT | output | sampling pulse into the 200 fF column bus; rises 5.0 ns after TRIG, falls after TRIG falls |
 
