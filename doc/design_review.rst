@@ -34,9 +34,9 @@ plan was fixed as each row says, and no limit was eased. A later second reading 
        its crossing, the halt is budgeted at 60 mV at slow, and the capacitor's geometry is
        chosen for a low threshold.
      - ``inversion`` bench at codes 0 and 31 (margin, V_trip, halt depth, crossing to DIS),
-       project row ``halt_depth``. The row is still missed (73 to 115 mV) after three recorded
+       project row ``halt_depth``. The row is still missed (73 to 118 mV) after three recorded
        attempts (``doc/notes/trip_inverter-halt_depth.rst``), and ``capacitor_inversion`` holds
-       with 98 mV at slow.
+       with 95 mV at slow.
    * - R3
      - Without a latch the halted ramp floats, and the precharge switch's leakage (about 1 nA at
        ff and 85 C) lifts it back over V_trip within tens of ns. A trigger held high then gives a
@@ -354,7 +354,12 @@ term (Q7, Q8).
      - ``trigger_edge`` bench at every corner, at 1.8 V and 27 C for the curve and over the nine
        supply and temperature points for the 300 ps term, and the project row
        ``trigger_edge_residual`` (the term's largest move, at most a quarter of the smallest code
-       step). EDGE_FIGURES
+       step). At 1.8 V and 27 C the 300 ps term is 41.8, 44.6, 38.0, 37.9 and 45.4 ps
+       at tt, slow, fast, sf and fs (0.7 to 1.0 %), 1 ns edges add 2.3 to 3.8 %, and the
+       term moves by -5.8 to +7.7 ps over supply and temperature. The reading's 1.0 % for
+       300 ps at slow matches the bench's slow term at 1.62 V and -40 C (52.1 ps on 5.27 ns).
+       Its 0.5 % at fast was not reproduced: at 1.98 V and 85 C the fast term is 32.8 ps, 0.68 %
+       of 4.83 ns.
    * - H10
      - EN rising while TRIG is high started a delay from EN's edge, since ARM_B was NAND(TRIG,
        EN). With TRIG high for 30 ns and EN rising 4 ns in, OUT rose 7.8, 12.3, 6.0, 14.4 and
@@ -383,4 +388,6 @@ term (Q7, Q8).
      - erodes the supply and reach budgets
      - Dropped with Q7. The arming latch of H10 adds no stage on the path from TRIG to ARM_B,
        only one series device under TRIG's, widened so that the edge stays as fast as before.
-     - ``supply_current`` and the trim codes at every corner, SUPPLY_FIGURES
+     - ``supply_current`` and the trim codes at every corner, and the model bench's t_start (TRIG
+       to the ramp's start): 98.7 uA at tt against 98.5 uA, the same codes (14, 23, 7, 20 and
+       9), and t_start 1.1 to 3.9 ps longer than before the latch.

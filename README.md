@@ -82,44 +82,44 @@ topic.
 | Code chosen by that trim | | schematic | 7 | 15 | 1 | 12 | 3 |
 | | | extracted | 14 | 23 | 7 | 20 | 9 |
 | Delay with that code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.1 to 5.9 | schematic | 4.52 to 5.57 | 4.56 to 5.52 | 4.45 to 5.56 | 4.52 to 5.51 | 4.50 to 5.60 |
-| | | extracted | 4.55 to 5.47 | 4.64 to 5.43 | 4.48 to 5.51 | 4.57 to 5.43 | 4.55 to 5.50 |
+| | | extracted | 4.55 to 5.47 | 4.65 to 5.43 | 4.48 to 5.51 | 4.57 to 5.42 | 4.55 to 5.50 |
 | 50 mismatch samples, each trimmed at slow (ns) | 4.85 to 5.15 | schematic | | 4.97 to 5.03 | | | |
-| | | extracted | | 4.97 to 5.03 | | | |
+| | | extracted | | 4.98 to 5.03 | | | |
 | | | model, 10,000 draws | | 4.96 to 5.04 | | | |
 | Codes chosen for those samples (none at 31) | | schematic | | 10 to 13 | | | |
 | | | extracted | | 19 to 23 | | | |
 | | | model, 10,000 draws | | 18 to 22 | | | |
 | Lowest ramp above the capacitor threshold, codes 0 and 31 (mV) | 0 or more | schematic | 320 | 102 | 516 | 289 | 344 |
-| | | extracted | 324 | 97 | 514 | 291 | 350 |
+| | | extracted | 323 | 95 | 514 | 289 | 348 |
 | Smallest code step (ps) | 0 or more | schematic | 39.1 | 38.1 | 40.1 | 42.0 | 36.2 |
-| | | extracted | 41.6 | 40.5 | 43.4 | 45.4 | 38.2 |
+| | | extracted | 41.6 | 40.4 | 43.2 | 45.2 | 38.2 |
 | Largest step over the mean step | 2 or less | schematic | 1.59 | 1.58 | 1.59 | 1.59 | 1.59 |
 | | | extracted | 1.59 | 1.58 | 1.59 | 1.59 | 1.58 |
 | Largest step as a share of the delay (%) | 3 or less | schematic | 1.78 | 1.66 | 1.84 | 1.79 | 1.76 |
-| | | extracted | 1.74 | 1.58 | 1.81 | 1.75 | 1.71 |
+| | | extracted | 1.73 | 1.58 | 1.81 | 1.75 | 1.71 |
 | Supply current, 50 MHz trigger (uA) | 150 or less, tt only | schematic | 93.1 | | | | |
-| | | extracted | 98.5 | | | | |
+| | | extracted | 98.7 | | | | |
 | Delay spread over a 50 MHz train (ps) | 10 or less, tt only | schematic | 0.48 | | | | |
-| | | extracted | 1.15 | | | | |
+| | | extracted | 1.08 | | | | |
 | Triggers without exactly one output pulse | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
 | | | extracted | 0 | 0 | 0 | 0 | 0 |
 | Output swing into 200 fF (% of VDD) | 90 or more | schematic | 100.0 | 100.0 | 99.98 | 100.0 | 100.0 |
 | | | extracted | 100.0 | 100.0 | 99.99 | 100.0 | 100.0 |
 | RMS jitter at the code trimmed at 1.8 V, 27 C, the larger of the two integrals, estimate from .noise (ps) | 5 or less, stretch | schematic | 4.42 | 3.38 | **5.12** | 4.24 | 4.46 |
-| | | extracted | 3.79 | 2.98 | 4.66 | 3.65 | 3.83 |
+| | | extracted | 3.79 | 2.98 | 4.67 | 3.65 | 3.83 |
 | | | extracted, before (bd4dd74) | 4.47 | 3.43 | **5.52** | 4.30 | 4.50 |
 | The same by the band from 1/(2 pi^2 T_ramp) (ps) | | schematic | 4.35 | 3.25 | 5.10 | 4.21 | 4.34 |
-| | | extracted | 3.76 | 2.86 | 4.66 | 3.64 | 3.75 |
+| | | extracted | 3.76 | 2.86 | 4.67 | 3.64 | 3.75 |
 | The same by the ramp's window over the whole spectrum (ps) | | schematic | 4.42 | 3.38 | 5.12 | 4.24 | 4.46 |
-| | | extracted | 3.79 | 2.98 | 4.64 | 3.65 | 3.83 |
+| | | extracted | 3.79 | 2.98 | 4.65 | 3.65 | 3.83 |
 | Code of that trim | | schematic | 7 | 15 | 1 | 12 | 3 |
 | | | extracted | 14 | 23 | 7 | 20 | 9 |
 | RMS jitter at code 16, the larger integral (ps) | | schematic | 3.82 | 3.34 | 4.09 | 3.99 | 3.58 |
-| | | extracted | 3.69 | 3.27 | 4.05 | 3.87 | 3.44 |
+| | | extracted | 3.69 | 3.27 | 4.05 | 3.87 | 3.43 |
 | RMS jitter at the model bench's own trimmed code (ps) | | model | 3.61 | 2.95 | 4.00 | 3.53 | 3.66 |
-| Model delay at the transistors' trimmed code, own supply and temperature (ns) | | model | 4.97 | 4.95 | 5.00 | 4.96 | 4.95 |
+| Model delay at the transistors' trimmed code, own supply and temperature (ns) | | model | 4.97 | 4.96 | 5.00 | 4.96 | 4.95 |
 | | | extracted | 4.99 | 4.99 | 5.03 | 4.98 | 4.99 |
-| Model against transistors at that code (%) | 3 or less | model | 0.54 | 0.74 | 0.61 | 0.46 | 0.80 |
+| Model against transistors at that code (%) | 3 or less | model | 0.53 | 0.73 | 0.62 | 0.48 | 0.78 |
 | The same without Q_iout (%), for P1 | | model | -4.6 | -1.8 | -8.3 | -6.4 | -2.9 |
 | Trim search testbench failures, 90 cases | 0 | logic | 0 | | | | |
 | Unknown outputs after reset, 504 checks | 0 | logic | 0 | | | | |
@@ -133,7 +133,7 @@ topic.
 | Delay at the Python procedure's code (ns) | | extracted | 4.99 | 4.99 | 5.03 | 4.98 | 4.99 |
 | Triggers from start to done | | extracted | 72 | 72 | 72 | 72 | 72 |
 | Held-phase current above the rest current (uA), project row | 5 or less | schematic | 0.00 | 0.00 | -1.24 | 0.00 | -0.01 |
-| | | extracted | 0.00 | 0.00 | -1.26 | 0.00 | -0.01 |
+| | | extracted | 0.00 | 0.00 | -1.25 | 0.00 | -0.01 |
 | Shortest TRIG low time, codes 0 and 31 (ns), project row | 1 or less | schematic | 0.5 | 1.0 | 0.5 | 0.5 | 0.5 |
 | | | extracted | 1.0 | 1.0 | 0.5 | 1.0 | 1.0 |
 | Wake-up after EN rises, code 16 (ns), project row | 200 or less | schematic | 105 | 65 | 125 | 105 | 85 |
@@ -141,24 +141,32 @@ topic.
 | Settle after a TRIM write, 15 to 16 and 8 to 24 (ns), project row | 200 or less | schematic | 105 | 105 | 85 | 85 | 105 |
 | | | extracted | 165 | 165 | 145 | 145 | 165 |
 | Bias resistor's share of the ramp noise at the trimmed code (%), project row | 0.1 or more | schematic | 2.38 | 2.40 | 2.36 | 2.61 | 2.16 |
-| | | extracted | 2.42 | 2.40 | 2.53 | 2.62 | 2.26 |
+| | | extracted | 2.43 | 2.40 | 2.53 | 2.62 | 2.26 |
 | Ramp swing relative to 1.8 V, 27 C (%), project row | 87 to 113 | schematic | **85.5 to 114.4** | **85.7 to 114.2** | **85.3 to 114.6** | **86.4 to 113.6** | **84.4 to 115.4** |
 | | | extracted | **85.4 to 114.5** | **85.6 to 114.3** | **85.2 to 114.8** | **86.4 to 113.6** | **84.2 to 115.7** |
 | Halt depth below V_trip (mV), project row | 60 or less | schematic | **76** | **103** | **61** | **83** | **72** |
-| | | extracted | **82** | **116** | **72** | **89** | **79** |
+| | | extracted | **83** | **118** | **73** | **91** | **80** |
 | Delay change for a 50 mV step of VDD from mid-ramp, either sign, code 16 (%), project row | 1 or less | schematic | 0.98 | 0.23 | 0.89 | 0.95 | 0.86 |
-| | | extracted | 0.69 | 0.74 | 0.66 | 0.68 | 0.53 |
+| | | extracted | 0.69 | 0.76 | 0.66 | 0.68 | 0.54 |
 | | | extracted, before the split ramp (9535b91) | **2.46** | **4.08** | **2.09** | **2.24** | **2.88** |
 | Delay change for a 50 mV step of the macro's VSS, either sign (%) | | schematic | 0.11 | 1.24 | 0.18 | 0.23 | 0.56 |
-| | | extracted | 0.13 | 1.29 | 0.08 | 0.27 | 0.39 |
+| | | extracted | 0.13 | 1.31 | 0.08 | 0.26 | 0.39 |
 | | | extracted, before the split ramp (9535b91) | 3.22 | 4.77 | 2.83 | 2.73 | 3.90 |
+| OUT pulses that no TRIG rising edge with EN high started, EN raised while TRIG is high and lowered during a ramp, project row | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
+| | | extracted, before the arming latch (26cbb44) | **2** | **2** | **2** | **2** | **2** |
+| TRIG rising edges with EN high around them that gave no pulse, project row | 0 | extracted | 0 | 0 | 0 | 0 | 0 |
+| Delay of the first trigger 5 ns after EN rises with TRIG low, code 16 (ns) | | extracted | 4.37 | 8.70 | 4.29 | 11.08 | 4.11 |
+| Supply current with EN low, TRIG static / toggling at 50 MHz (uA) | | extracted | 0.012 / 1.08 | 0.0001 / 0.94 | 2.83 / 4.03 | 0.001 / 1.06 | 0.37 / 1.44 |
+| | | extracted, before the arming latch (26cbb44) | 0.012 / 0.012 | 0.0001 / 0.0007 | 2.85 / 2.85 | 0.001 / 0.002 | 0.37 / 0.37 |
+| Delay change for 300 ps / 500 ps / 1 ns TRIG edges against 100 ps, code 16, 1.8 V, 27 C (%) | | extracted | 0.86 / 1.62 / 2.98 | 0.82 / 1.61 / 3.12 | 0.87 / 1.57 / 2.72 | 0.72 / 1.32 / 2.26 | 1.00 / 1.93 / 3.77 |
+| Change of the 300 ps edges' term over 1.62 to 1.98 V and -40 to 85 C against 1.8 V, 27 C (ps), project row on its magnitude | 9.5 or less | extracted | -5.7 to +7.4 | -5.8 to +7.5 | -5.5 to +7.7 | -5.5 to +7.0 | -5.8 to +7.6 |
 
 Figures in bold miss their limit. Every locked binding row is met on the extracted macro at every
 corner, the model agrees with it within 0.8 %, the logic rows are met, and so is every project row
 but the swing and the halt, which stand in `signoff/pending` for the review's findings R1 and R2,
 each after three recorded attempts (`doc/notes/trip_inverter-swing_attempts.rst`,
 `doc/notes/trip_inverter-halt_depth.rst`). The stretch jitter row is met on the extracted macro at
-every corner, 4.66 ps at fast being the worst. It is judged there, because the schematic, without
+every corner, 4.67 ps at fast being the worst. It is judged there, because the schematic, without
 the drawn wiring, trims every corner 6 to 8 codes lower, at fast down to code 1, and reads 5.12 ps
 there. The line marked bd4dd74 is the same jitter bench run outside CI on the flat extraction of
 that commit, the macro before the mirror and ramp were resized for the jitter
@@ -195,8 +203,8 @@ the pin resistors). The shares below are extracted, band / window, in %, and add
 
 | Group | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| Output units, channel noise | 74.3 / 72.2 | 71.5 / 67.0 | 74.6 / 74.0 | 72.7 / 71.5 | 75.6 / 71.7 |
-| Reference units, through VB | 18.7 / 17.4 | 20.3 / 19.2 | 19.1 / 17.3 | 20.5 / 18.6 | 16.9 / 16.5 |
+| Output units, channel noise | 74.3 / 72.1 | 71.5 / 67.0 | 74.6 / 74.0 | 72.7 / 71.5 | 75.6 / 71.7 |
+| Reference units, through VB | 18.7 / 17.4 | 20.4 / 19.2 | 19.1 / 17.3 | 20.5 / 18.6 | 16.9 / 16.6 |
 | Cascodes | 1.7 / 3.3 | 1.5 / 2.8 | 1.6 / 3.1 | 1.6 / 3.3 | 1.6 / 3.2 |
 | Bias resistor | 2.4 / 1.3 | 2.4 / 1.2 | 2.5 / 1.3 | 2.6 / 1.4 | 2.3 / 1.2 |
 | Flicker, every device | 2.0 / 4.1 | 2.7 / 7.0 | 1.6 / 3.0 | 2.0 / 4.1 | 1.9 / 4.4 |
@@ -207,6 +215,43 @@ of 0.42 x 4.4 um. Against 16 and 48 units of 0.5 x 4 um, the ramp current is 18 
 same code and the units run at a higher inversion level with a lower g_m/I, which took fast from
 5.52 to 4.66 ps. The ramp capacitance rose with the current, the supply current by 6.8 uA, and
 VB's time constant with the longer units, which is why VB has three decaps instead of four.
+
+## EN and the trigger's edge
+
+A delay starts only from a TRIG rising edge with EN high. trigger_control holds an arming latch,
+ARMED = NAND(TRIG, ARMED_B) with ARMED_B = NAND(EN, ARMED), and the gate that starts the ramp is
+ARM_B = NAND3(TRIG, EN, ARMED). TRIG low with EN high sets the latch and EN low clears it, so EN
+rising while TRIG is high leaves it clear until TRIG falls. With EN high the latch sits set and
+does not switch on TRIG's edges. With EN low it follows TRIG, which costs about 1 uA at a 50 MHz
+trigger. A latch that holds still with EN low needs EN inverted and a complex gate, two devices
+and a net more than the NAND pair, and the cell has 5.9 um2 left of its 290 um2, so we kept the
+pair (`doc/notes/trigger_control-en_edge.rst`).
+
+The `en_edges` bench runs one 500 ns transient at code 16 from an EN-low operating point. TRIG
+first toggles at 50 MHz with EN low, for the supply current. Then TRIG rises and EN rises 4 ns
+later, and plain triggers follow. A held trigger has EN fall 2.5 ns into its ramp and rise again
+17.5 ns later while TRIG is still high. Three triggers come with EN low, and finally EN rises with
+TRIG low and four triggers follow. The bench counts OUT pulses (any excursion above 10 % of VDD)
+that no TRIG rising edge with EN high started, and enabled edges that gave no pulse. Before the
+latch, EN's rise during a trigger started a pulse 7.8, 12.3, 6.0, 14.4 and 6.0 ns after EN at tt,
+slow, fast, sf and fs, and the rise after the cut ramp another. The first trigger 5 ns after EN
+rises still comes inside the wake-up, so its delay reads 8.70 ns at slow and 11.08 ns at sf, and
+with a 10 ns high phase the sf trigger ends before the ramp trips
+(`doc/notes/en_edges-wake_trigger.rst`). Inside the wake-up a delay can therefore be late or
+missing, not only early, and a trigger must come 200 ns or more after EN rises.
+
+The delay is counted from TRIG at 50 %, and a slower edge adds delay because each gate from TRIG to
+ARM_B switches later on a slower input. The `trigger_edge` bench measures the delay at code 16
+for source edges of 100 ps to 1 ns (0 to 100 % ramps through the fixture's 1 kOhm) at 1.8 V and
+27 C, and the term that 300 ps edges add against 100 ps edges at the nine points of 1.62 to 1.98 V
+and -40 to 85 C. The term is 38 to 45 ps at 1.8 V and 27 C and moves by -5.8 to +7.7 ps over the
+range. The production trim takes the term out when the tester drives TRIG with the edge that the
+chip's clock tree gives, so what it leaves is that move, which the row `trigger_edge_residual`
+holds within a quarter of the smallest code step (9.5 ps). An edge that differs between trim and
+use shifts the delay by up to 23 ps for each 100 ps of difference (fs, near 100 to 300 ps), so the
+tester's edge at the source must match the chip's within 40 ps to keep that shift under a
+quarter step. The bench runs at 10 ps, because the delay deck's 30 ps step misread the term by
+2.3 ps (`doc/notes/trigger_edge-step.rst`). The datasheet has the curve at every corner.
 
 ## Model
 
@@ -263,8 +308,8 @@ production trim at 1.8 V and 27 C. The search lands on the highest code whose de
 the sampler after the edge, and the Python procedure on the code nearest 5.0 ns. Both found the
 same code at four corners. At sf the search stopped at code 19 (5.039 ns) and the procedure took
 code 20 (4.982 ns), because 5.0 ns lies nearer code 20 while code 19's delay still reaches the
-sampler after the edge, within the row's one code. Where the codes agree, the loop's delay lies 1.3
-to 5.4 ps below the Python procedure's, which is the first trigger from rest at a static code. The bench runs at the trim
+sampler after the edge, within the row's one code. Where the codes agree, the loop's delay lies 0.5
+to 5.0 ps below the Python procedure's, which is the first trigger from rest at a static code. The bench runs at the trim
 bench's step of 30 ps, because 100 ps read the slow delay 25 ps short
 (`doc/notes/trim_loop-step.rst`).
 
@@ -299,7 +344,9 @@ devices, with RAMP on its top plate and its met3 bottom plate tied to the VDD ra
 keep 1.34 um from the MIM, so the plate stands 0.24 um past the cell's left edge, over the free
 strip of the macro, which makes ramp_node 9.84 um wide in its bounding box. IOUT runs straight
 up from ramp_node to the mirror's lower-left corner, and the nets between the row cells are
-straight met3 and met4 wires. The figure is drawn by `scripts/layout_png.py` from
+straight met3 and met4 wires. trigger_control places its gates 0.5 um apart where only a supply
+contact or a series node lies between them, which makes room for the arming latch's eight
+0.42 um devices within the cell's 290 um2. The figure is drawn by `scripts/layout_png.py` from
 `build/layout/delay_generator.gds` (`make figures`).
 
 | Cell | Size (um) | Area (um2) | Own row on its extraction, tt, slow and fast |
@@ -307,7 +354,7 @@ straight met3 and met4 wires. The figure is drawn by `scripts/layout_png.py` fro
 | mirror_trim | 41.51 x 47.80 | 1984.2 | output current at code 16, 45.98 to 46.14 uA; largest current step over the mean step, 1.000 |
 | ramp_node | 9.84 x 14.00 | 137.8 | ramp capacitance, 184 to 207 fF |
 | trip_inverter | 3.60 x 14.00 | 50.4 | trip point, 51.8 to 52.9 % of VDD |
-| trigger_control | 19.52 x 14.00 | 273.3 | TRIP to DIS, 117 to 238 ps (with the wider trip inverter's edge) |
+| trigger_control | 20.29 x 14.00 | 284.1 | TRIP to DIS, 114 to 239 ps (with the wider trip inverter's edge) |
 | pulse_shaper | 6.00 x 14.00 | 84.0 | OUT rise 10 to 90 %, 83 to 144 ps |
 | delay_generator | 50.51 x 65.30 | 3298 | untrimmed delay at code 16, 4.83 to 5.27 ns |
 

@@ -30,28 +30,25 @@ Every figure below names the run that made it and the netlist it ran on:
 - **logic**: the `logic_bench`, `logic_reset` and `flow` benches of the same run.
 
 The plot and the logic bench's delay tables were drawn with `make datasheet tables` from a whole
-`signoff run signoff/delay_generator.toml` of commit 226e07d, which has this tree's circuits,
-layout and benches. The mismatch model's lines come from `make model-mismatch` on the same commit.
-Every table figure marked extracted, model or logic is from the sign-off run of this tree's
-`.ci/run`.
+`signoff run signoff/delay_generator.toml` of commit 162830b, which has this tree's circuits and
+layout and every bench but `en_edges`. The mismatch model's lines come from `make model-mismatch`
+on the same commit, and the `en_edges` lines from `signoff sim` of that bench at each corner on
+commit 6a16420, whose fixture adds EN edges with defaults that leave every other bench's sources as
+they were. Every table figure marked extracted, model or logic is from the sign-off run of this
+tree's `.ci/run`, and the other figures printed by the same benches from that run's logs.
 
 The whole of CI (`.ci/run` from a fresh clone, every configuration with its planted faults) took
-10.6 minutes and 63.5 CPU minutes on a machine of the `chip` kind with 8 cores, at commit a988672,
-against 11.9 minutes and 69.7 CPU minutes for commit bd4dd74, before the mirror and ramp were
-resized, on the same machine right after it. Another machine of that kind took 15.3 minutes and
-92.8 CPU minutes at commit 67aa891. On an earlier machine of that kind it took 13.8 minutes and 77.8 CPU minutes at commit 9535b91,
-against 10.7 minutes and 61.1 CPU minutes for the tree before the trim loop (c5eb1ee) and 20.4
-minutes and 124.0 CPU minutes for tree 7ef5b30 on the same machine right after it. The benches'
-steps were chosen by the step check, whose record is `doc/step_check.rst`.
+CI_TIME_LINE. The history of CI times and the choice of the benches' steps are in
+`doc/step_check.rst`.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; VSS is the only substrate tie |
-| TRIG | input | rising edge starts the delay; high at least 8 ns, low at least 1 ns; a longer high gives one pulse |
+| TRIG | input | rising edge starts the delay if EN was high while TRIG was last low; high at least 8 ns, low at least 1 ns; a longer high gives one pulse |
 | IREF | input | 10 uA sunk from the chip's reference; the pin sits near 1.1 to 1.2 V |
-| EN | input | high enables; low stops the output branches and holds OUT low |
+| EN | input | high enables; low stops the output branches and holds OUT low; EN rising while TRIG is high starts no delay |
 | TRIM4..TRIM0 | input | static binary trim code, 16 at mid range |
 | OUT | output | sampling pulse into 200 fF; rises 5.0 ns after TRIG, falls after TRIG falls |
 
@@ -82,7 +79,7 @@ table, without the 200 ns settling) into `build/layout`.
 | mirror_trim | 41.51 x 47.80 | 1984.2 |
 | ramp_node | 9.84 x 14.00 | 137.8 |
 | trip_inverter | 3.60 x 14.00 | 50.4 |
-| trigger_control | 19.52 x 14.00 | 273.3 |
+| trigger_control | 20.29 x 14.00 | 284.1 |
 | pulse_shaper | 6.00 x 14.00 | 84.0 |
 | delay_generator (macro) | 50.51 x 65.30 | 3298 |
 
@@ -100,18 +97,18 @@ datasheet`).
 | Figure | tt | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
 | Delay at code 16, untrimmed (ns) | 4.87 | | | | | extracted |
-| Model delay at the trimmed code (ns) | 4.97 | 4.95 | 5.00 | 4.96 | 4.95 | model |
+| Model delay at the trimmed code (ns) | 4.97 | 4.96 | 5.00 | 4.96 | 4.95 | model |
 | Transistors at that code (ns) | 4.99 | 4.99 | 5.03 | 4.98 | 4.99 | extracted |
-| Model error (%) | 0.54 | 0.74 | 0.61 | 0.46 | 0.80 | model against extracted |
+| Model error (%) | 0.53 | 0.73 | 0.62 | 0.48 | 0.78 | model against extracted |
 | Model error without Q_iout (%) | -4.6 | -1.8 | -8.3 | -6.4 | -2.9 | model against extracted |
-| Smallest code step (ps) | 41.6 | 40.5 | 43.4 | 45.4 | 38.2 | extracted |
+| Smallest code step (ps) | 41.6 | 40.4 | 43.2 | 45.2 | 38.2 | extracted |
 | Largest step over the mean step | 1.59 | 1.58 | 1.59 | 1.59 | 1.58 | extracted |
-| Largest step as a share of the delay (%) | 1.74 | 1.58 | 1.81 | 1.75 | 1.71 | extracted |
+| Largest step as a share of the delay (%) | 1.73 | 1.58 | 1.81 | 1.75 | 1.71 | extracted |
 
 The model's rows are at each corner's own supply and temperature, at the code that the production
 trim chose on the transistors there (14, 21, 13, 20 and 9). The model's parts at tt, code 14, are
-t_start 408 ps, Q_ramp 143.9 fC and Q_iout 9.0 fC over I = 44.7 uA (3422 ps), t_lag 784 ps,
-t_latch 242 ps and t_shaper 112 ps. The model reads low by 0.5 to 0.8 % at every corner. Its
+t_start 411 ps, Q_ramp 143.9 fC and Q_iout 9.0 fC over I = 44.7 uA (3422 ps), t_lag 787 ps,
+t_latch 236 ps and t_shaper 112 ps. The model reads low by 0.5 to 0.8 % at every corner. Its
 capacitance bench holds VDD as an AC ground, so Q_ramp takes in the MIM.
 
 ## Trim
@@ -123,7 +120,7 @@ range.
 |---|---|---|---|---|---|---|
 | Code chosen | 14 | 23 | 7 | 20 | 9 | |
 | Delay at that code, 1.8 V, 27 C (ns) | 4.99 | 5.01 | 4.98 | 4.98 | 4.99 | 4.9 to 5.1 |
-| Same code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.55 to 5.47 | 4.64 to 5.43 | 4.48 to 5.51 | 4.57 to 5.43 | 4.55 to 5.50 | 4.1 to 5.9 |
+| Same code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.55 to 5.47 | 4.65 to 5.43 | 4.48 to 5.51 | 4.57 to 5.42 | 4.55 to 5.50 | 4.1 to 5.9 |
 
 All figures are extracted, from the trim bench of the sign-off run. The MIM follows the kit's
 capacitor corner (about 11 % high at slow and low at fast) while the gate capacitor does not, so
@@ -133,7 +130,7 @@ the codes spread wider than the transistors alone would set them, from 7 at fast
 
 | Figure | Value | Source |
 |---|---|---|
-| 50 samples at slow, each trimmed there (ns) | 4.971 to 5.027 | extracted, sign-off run |
+| 50 samples at slow, each trimmed there (ns) | 4.976 to 5.030 | extracted, sign-off run |
 | Codes chosen for those samples | 19 to 23 | extracted, sign-off run |
 | Block spread, I(16) and V_trip (1 sigma) | 0.88 % and 3.3 mV | extracted leaves, 200 samples |
 | Untrimmed delay spread at code 16 (1 sigma) | 32 ps | model, mismatch |
@@ -151,13 +148,13 @@ ramp took the trip point's spread from 4.5 to 3.3 mV.
 
 | Figure | tt | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| Supply current, 50 MHz trigger (uA) | 98.5 | | | | | extracted |
-| Delay spread over a 50 MHz train (ps) | 1.2 | | | | | extracted |
+| Supply current, 50 MHz trigger (uA) | 98.7 | | | | | extracted |
+| Delay spread over a 50 MHz train (ps) | 1.1 | | | | | extracted |
 | Code of the trim at 1.8 V, 27 C | 14 | 23 | 7 | 20 | 9 | extracted |
-| RMS jitter at that code, the larger integral, jitter bench (ps) | 3.79 | 2.98 | 4.66 | 3.65 | 3.83 | extracted |
-| The same by the band from 1/(2 pi^2 T_ramp) (ps) | 3.76 | 2.86 | 4.66 | 3.64 | 3.75 | extracted |
-| The same by the ramp's window over the whole spectrum (ps) | 3.79 | 2.98 | 4.64 | 3.65 | 3.83 | extracted |
-| RMS jitter at code 16, the larger integral, jitter bench (ps) | 3.69 | 3.27 | 4.05 | 3.87 | 3.44 | extracted |
+| RMS jitter at that code, the larger integral, jitter bench (ps) | 3.79 | 2.98 | 4.67 | 3.65 | 3.83 | extracted |
+| The same by the band from 1/(2 pi^2 T_ramp) (ps) | 3.76 | 2.86 | 4.67 | 3.64 | 3.75 | extracted |
+| The same by the ramp's window over the whole spectrum (ps) | 3.79 | 2.98 | 4.65 | 3.65 | 3.83 | extracted |
+| RMS jitter at code 16, the larger integral, jitter bench (ps) | 3.69 | 3.27 | 4.05 | 3.87 | 3.43 | extracted |
 | RMS jitter at the model bench's trimmed code (ps) | 3.61 | 2.95 | 4.00 | 3.53 | 3.66 | model |
 | Wake-up after EN rises (ns) | 165 | 185 | 145 | 165 | 165 | extracted |
 | Settle after a TRIM write (ns) | 165 | 165 | 145 | 145 | 165 | extracted |
@@ -173,15 +170,15 @@ window figure integrates all of it weighted by 4 sin^2(pi f T_ramp), the window 
 length T_ramp, and so keeps noise that lies below the band. Each is divided by the slope at the
 trip point, and the stretch row reads the larger, which is the window at every corner but fast.
 Starting the window a decade higher moves it by less than 0.00002 %. The stretch goal of 5 ps is
-met at every corner, with 0.34 ps to spare at fast.
+met at every corner, with 0.33 ps to spare at fast.
 
 The noise power at the trimmed code splits by device group as follows (extracted, band / window,
 in %). The groups add up to the total.
 
 | Group | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| Output units, channel noise | 74.3 / 72.2 | 71.5 / 67.0 | 74.6 / 74.0 | 72.7 / 71.5 | 75.6 / 71.7 |
-| Reference units, through VB | 18.7 / 17.4 | 20.3 / 19.2 | 19.1 / 17.3 | 20.5 / 18.6 | 16.9 / 16.5 |
+| Output units, channel noise | 74.3 / 72.1 | 71.5 / 67.0 | 74.6 / 74.0 | 72.7 / 71.5 | 75.6 / 71.7 |
+| Reference units, through VB | 18.7 / 17.4 | 20.4 / 19.2 | 19.1 / 17.3 | 20.5 / 18.6 | 16.9 / 16.6 |
 | Cascodes | 1.7 / 3.3 | 1.5 / 2.8 | 1.6 / 3.1 | 1.6 / 3.3 | 1.6 / 3.2 |
 | Bias resistor | 2.4 / 1.3 | 2.4 / 1.2 | 2.5 / 1.3 | 2.6 / 1.4 | 2.3 / 1.2 |
 | Flicker, every device | 2.0 / 4.1 | 2.7 / 7.0 | 1.6 / 3.0 | 2.0 / 4.1 | 1.9 / 4.4 |
@@ -204,11 +201,11 @@ trip (100 ps edge), at code 16, and prints the change of the delay.
 
 | Step of 50 mV, delay change (%) | tt | slow | fast | sf | fs | Netlist |
 |---|---|---|---|---|---|---|
-| VDD down | -0.63 | +0.74 | -0.66 | -0.62 | -0.43 | extracted |
-| VDD up | +0.69 | -0.32 | +0.66 | +0.68 | +0.53 | extracted |
-| Largest VDD change, row supply_droop (1 or less) | 0.69 | 0.74 | 0.66 | 0.68 | 0.53 | extracted |
-| VSS up | -0.03 | +1.29 | 0.00 | -0.21 | +0.39 | extracted |
-| VSS down | +0.13 | -0.84 | +0.08 | +0.27 | -0.19 | extracted |
+| VDD down | -0.63 | +0.76 | -0.65 | -0.62 | -0.43 | extracted |
+| VDD up | +0.69 | -0.33 | +0.66 | +0.68 | +0.54 | extracted |
+| Largest VDD change, row supply_droop (1 or less) | 0.69 | 0.76 | 0.66 | 0.68 | 0.54 | extracted |
+| VSS up | -0.02 | +1.31 | 0.00 | -0.21 | +0.39 | extracted |
+| VSS down | +0.13 | -0.86 | +0.08 | +0.26 | -0.19 | extracted |
 | VDD down, ramp capacitor on VSS only, tree 9535b91 | +2.46 | +4.08 | +2.07 | +2.24 | +2.88 | extracted |
 | VSS up, ramp capacitor on VSS only, tree 9535b91 | +3.22 | +4.77 | +2.83 | +2.73 | +3.90 | extracted |
 
@@ -217,12 +214,71 @@ row bounds the VSS step, which still moves the slow delay by more than 1 %. We p
 gates after the trip, which slow down with the smaller supply, while RAMP no longer follows VSS.
 The bench does not separate the two parts.
 
+## EN and the trigger's edge
+
+Only a TRIG rising edge with EN high starts a delay. An arming latch in trigger_control is set
+while TRIG is low with EN high and cleared by EN low, and the ramp starts only when TRIG rises with
+the latch set. EN rising while TRIG is high therefore starts nothing, and the first delay starts at
+the next TRIG rising edge. EN falling during a ramp stops it with no output pulse and no runt, and
+triggers while EN is low give nothing. The `en_edges` bench runs all of these cases in one
+transient at code 16, from an EN-low operating point.
+
+| Figure | tt | slow | fast | sf | fs | Netlist |
+|---|---|---|---|---|---|---|
+| OUT pulses that no TRIG rising edge with EN high started, row spurious_pulses (0) | 0 | 0 | 0 | 0 | 0 | extracted |
+| The same before the arming latch (tree 26cbb44) | 2 | 2 | 2 | 2 | 2 | extracted |
+| Enabled TRIG edges that gave no pulse, row missed_pulses (0) | 0 | 0 | 0 | 0 | 0 | extracted |
+| Delay of the first trigger 5 ns after EN rises with TRIG low (ns) | 4.37 | 8.70 | 4.29 | 11.08 | 4.11 | extracted |
+| Supply current, EN low, TRIG static (uA) | 0.012 | 0.0001 | 2.83 | 0.001 | 0.37 | extracted |
+| Supply current, EN low, TRIG at 50 MHz (uA) | 1.08 | 0.94 | 4.03 | 1.06 | 1.44 | extracted |
+
+With EN low the arming latch follows TRIG, which costs about 1 uA at a 50 MHz trigger on top of the
+leakage. A trigger inside the wake-up can come late or not at all: 5 ns after EN rises the delay
+reads 8.70 ns at slow and 11.08 ns at sf, and at sf a trigger only 10 ns high ends before the ramp
+trips. Triggers must come 200 ns or more after EN rises.
+
+The delay is counted from TRIG at 50 %, and a slower TRIG edge adds delay. The `trigger_edge` bench
+drives TRIG from a source with a straight 0 to 100 % ramp through the fixture's 1 kOhm (its 10 to
+90 % time is 0.8 of the figure given) and measures the delay at code 16, at 1.8 V and 27 C at
+every corner.
+
+| Delay with 100 ps edges (ns) | 4.868 | 5.442 | 4.394 | 5.234 | 4.550 |
+| Change with 200 ps edges (%) | +0.43 | +0.41 | +0.44 | +0.37 | +0.50 |
+| Change with 300 ps edges (%) | +0.86 | +0.82 | +0.87 | +0.72 | +1.00 |
+| Change with 500 ps edges (%) | +1.62 | +1.61 | +1.57 | +1.32 | +1.93 |
+| Change with 700 ps edges (%) | +2.24 | +2.28 | +2.10 | +1.77 | +2.75 |
+| Change with 1000 ps edges (%) | +2.98 | +3.12 | +2.72 | +2.26 | +3.77 |
+
+The production trim takes this term out when the tester drives TRIG with the same edge as the
+chip does. What it then leaves is the change of the term with supply and temperature. The term
+that 300 ps edges add against 100 ps edges, in ps, at code 16:
+
+| Supply, temperature | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| 1.62 V, -40 C | 49.2 | 52.1 | 45.7 | 44.9 | 53.0 |
+| 1.62 V, 27 C | 47.0 | 49.7 | 43.8 | 43.0 | 50.6 |
+| 1.62 V, 85 C | 45.2 | 47.6 | 42.6 | 41.4 | 48.8 |
+| 1.8 V, -40 C | 43.5 | 46.7 | 39.1 | 39.3 | 47.3 |
+| 1.8 V, 27 C | 41.8 | 44.6 | 38.0 | 37.9 | 45.4 |
+| 1.8 V, 85 C | 40.4 | 43.0 | 37.4 | 36.8 | 43.9 |
+| 1.98 V, -40 C | 37.7 | 41.6 | 32.8 | 33.7 | 41.7 |
+| 1.98 V, 27 C | 36.7 | 40.1 | 32.5 | 33.0 | 40.5 |
+| 1.98 V, 85 C | 36.1 | 38.8 | 32.8 | 32.3 | 39.6 |
+| Move against 1.8 V, 27 C | -5.7 to +7.4 | -5.8 to +7.5 | -5.5 to +7.7 | -5.5 to +7.0 | -5.8 to +7.6 |
+
+The row `trigger_edge_residual` holds the largest move within 9.5 ps, a quarter of the smallest
+code step. The rule for the tester follows from the curve. The delay grows by at most 23 ps for
+each 100 ps of slower edge (fs, between 100 and 300 ps), so the tester's TRIG edge must lie within
+40 ps of the edge that the chip's clock tree gives the pin, both taken as a source behind 1 kOhm
+as above, and the trim then holds within a quarter step. A trim with 100 ps edges and use with 300 ps edges leaves the whole
+term, 38 to 45 ps (0.7 to 1.0 %), and 1 ns edges leave 2.3 to 3.8 %.
+
 ## Using the trim
 
 A tester trims each macro once. It writes code 8, waits 200 ns, and measures the delay from TRIG
 at 50 % to OUT at 50 %. It does the same at code 24, fits t_d = a + b / (50 + code) through the
 two delays, and programs the code whose predicted delay is nearest 5.0 ns. The program is
-`delaygen/trim.py`, for example:
+`delaygen/trim.py`, the one program of the product that a tester runs, for example:
 
 ```
 python3 -m delaygen.trim 5.428 4.427
@@ -267,8 +323,8 @@ reference edge start is taken.
 | Logic figure | Value | Run |
 |---|---|---|
 | Testbench cases, failures | 90, 0 | logic_bench |
-| Delay landed over those cases (ns) | 4.959 to 5.042 | logic_bench |
-| Code found at zero offset, slow and fast sampler (tt, slow, fast, sf, fs) | 14 13, 20 20, 13 13, 20 19, 8 8 | logic_bench |
+| Delay landed over those cases (ns) | 4.957 to 5.041 | logic_bench |
+| Code found at zero offset, slow and fast sampler (tt, slow, fast, sf, fs) | 14 13, 21 20, 13 13, 20 19, 8 8 | logic_bench |
 | Python procedure's code on the same tables | 13, 20, 13, 19, 8 | model tables |
 | Unknown outputs after reset | 0 of 504 checks | logic_reset |
 | Route violations | 0 | flow |
