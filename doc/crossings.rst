@@ -27,7 +27,7 @@ Row (leaf)                                 Limit        tt     slow_cold  fast_h
 Trip point, % of VDD (trip_inverter)       45 to 60     52.4   51.8       55.8          51.8         52.9
 Ramp capacitance, fF (ramp_node)           162 to 229   195.7  207.1      182.0         171.7        219.6
 OUT rise 10 to 90 %, ps (pulse_shaper)     250 or less  99.0   143.6      102.5         143.6        83.3
-TRIP to DIS, ps (trigger_control)          350 or less  164.1  238.0      184.6         238.0        117.0
+TRIP to DIS, ps (trigger_control)          350 or less  163.3  238.8      183.8         238.8        114.0
 Output current at code 16, uA (mirror)     44.8 to 49.5 46.06  45.98      46.14         46.07        46.04
 =========================================  ===========  =====  =========  ============  ===========  ============
 

@@ -60,9 +60,9 @@ at the left edge.
 
 The figures come from runs at the five corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R
 and C), fast (ff, 1.98 V, 85 C, low R and C), sf and fs (1.8 V, 27 C). The extracted, model and
-logic lines are from the sign-off run of this tree's `.ci/run`. The schematic lines and the
-model's mismatch lines were run on commit 226e07d, which has the same circuits, layout and
-benches. The datasheet (`doc/datasheet.md`) has the same figures by
+logic lines are from the sign-off run of this tree's `.ci/run`. The schematic lines were run on commit
+3981b07 and the model's mismatch lines on commit 162830b, which have the same circuits, layout and
+benches but for the `en_edges` bench, which the schematic lines do not include. The datasheet (`doc/datasheet.md`) has the same figures by
 topic.
 
 - extracted: the whole sign-off run, `signoff run signoff/delay_generator.toml`, on the flat
@@ -77,13 +77,13 @@ topic.
 |---|---|---|---|---|---|---|---|
 | Untrimmed delay at code 16 (ns) | 4.0 to 6.0, tt only | schematic | 4.43 | | | | |
 | | | extracted | 4.87 | | | | |
-| Trimmed delay at 1.8 V, 27 C (ns) | 4.9 to 5.1 | schematic | 5.03 | 5.03 | 5.00 | 5.00 | 5.03 |
+| Trimmed delay at 1.8 V, 27 C (ns) | 4.9 to 5.1 | schematic | 5.03 | 5.03 | 5.00 | 5.00 | 5.02 |
 | | | extracted | 4.99 | 5.01 | 4.98 | 4.98 | 4.99 |
 | Code chosen by that trim | | schematic | 7 | 15 | 1 | 12 | 3 |
 | | | extracted | 14 | 23 | 7 | 20 | 9 |
-| Delay with that code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.1 to 5.9 | schematic | 4.52 to 5.57 | 4.56 to 5.52 | 4.45 to 5.56 | 4.52 to 5.51 | 4.50 to 5.60 |
+| Delay with that code over 1.62 to 1.98 V and -40 to 85 C (ns) | 4.1 to 5.9 | schematic | 4.52 to 5.57 | 4.56 to 5.52 | 4.45 to 5.56 | 4.52 to 5.50 | 4.50 to 5.60 |
 | | | extracted | 4.55 to 5.47 | 4.65 to 5.43 | 4.48 to 5.51 | 4.57 to 5.42 | 4.55 to 5.50 |
-| 50 mismatch samples, each trimmed at slow (ns) | 4.85 to 5.15 | schematic | | 4.97 to 5.03 | | | |
+| 50 mismatch samples, each trimmed at slow (ns) | 4.85 to 5.15 | schematic | | 4.96 to 5.03 | | | |
 | | | extracted | | 4.98 to 5.03 | | | |
 | | | model, 10,000 draws | | 4.96 to 5.04 | | | |
 | Codes chosen for those samples (none at 31) | | schematic | | 10 to 13 | | | |
@@ -91,15 +91,15 @@ topic.
 | | | model, 10,000 draws | | 18 to 22 | | | |
 | Lowest ramp above the capacitor threshold, codes 0 and 31 (mV) | 0 or more | schematic | 320 | 102 | 516 | 289 | 344 |
 | | | extracted | 323 | 95 | 514 | 289 | 348 |
-| Smallest code step (ps) | 0 or more | schematic | 39.1 | 38.1 | 40.1 | 42.0 | 36.2 |
+| Smallest code step (ps) | 0 or more | schematic | 39.0 | 38.1 | 40.1 | 42.0 | 36.2 |
 | | | extracted | 41.6 | 40.4 | 43.2 | 45.2 | 38.2 |
-| Largest step over the mean step | 2 or less | schematic | 1.59 | 1.58 | 1.59 | 1.59 | 1.59 |
+| Largest step over the mean step | 2 or less | schematic | 1.59 | 1.58 | 1.59 | 1.59 | 1.58 |
 | | | extracted | 1.59 | 1.58 | 1.59 | 1.59 | 1.58 |
 | Largest step as a share of the delay (%) | 3 or less | schematic | 1.78 | 1.66 | 1.84 | 1.79 | 1.76 |
 | | | extracted | 1.73 | 1.58 | 1.81 | 1.75 | 1.71 |
 | Supply current, 50 MHz trigger (uA) | 150 or less, tt only | schematic | 93.1 | | | | |
 | | | extracted | 98.7 | | | | |
-| Delay spread over a 50 MHz train (ps) | 10 or less, tt only | schematic | 0.48 | | | | |
+| Delay spread over a 50 MHz train (ps) | 10 or less, tt only | schematic | 0.46 | | | | |
 | | | extracted | 1.08 | | | | |
 | Triggers without exactly one output pulse | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
 | | | extracted | 0 | 0 | 0 | 0 | 0 |
@@ -114,7 +114,7 @@ topic.
 | | | extracted | 3.79 | 2.98 | 4.65 | 3.65 | 3.83 |
 | Code of that trim | | schematic | 7 | 15 | 1 | 12 | 3 |
 | | | extracted | 14 | 23 | 7 | 20 | 9 |
-| RMS jitter at code 16, the larger integral (ps) | | schematic | 3.82 | 3.34 | 4.09 | 3.99 | 3.58 |
+| RMS jitter at code 16, the larger integral (ps) | | schematic | 3.82 | 3.33 | 4.09 | 3.99 | 3.58 |
 | | | extracted | 3.69 | 3.27 | 4.05 | 3.87 | 3.43 |
 | RMS jitter at the model bench's own trimmed code (ps) | | model | 3.61 | 2.95 | 4.00 | 3.53 | 3.66 |
 | Model delay at the transistors' trimmed code, own supply and temperature (ns) | | model | 4.97 | 4.96 | 5.00 | 4.96 | 4.95 |
@@ -132,7 +132,7 @@ topic.
 | Delay of the third trigger after done, at the code found (ns), project row | 4.9 to 5.1 | extracted | 4.99 | 4.99 | 5.03 | 5.04 | 4.99 |
 | Delay at the Python procedure's code (ns) | | extracted | 4.99 | 4.99 | 5.03 | 4.98 | 4.99 |
 | Triggers from start to done | | extracted | 72 | 72 | 72 | 72 | 72 |
-| Held-phase current above the rest current (uA), project row | 5 or less | schematic | 0.00 | 0.00 | -1.24 | 0.00 | -0.01 |
+| Held-phase current above the rest current (uA), project row | 5 or less | schematic | 0.00 | 0.00 | -1.23 | 0.00 | -0.01 |
 | | | extracted | 0.00 | 0.00 | -1.25 | 0.00 | -0.01 |
 | Shortest TRIG low time, codes 0 and 31 (ns), project row | 1 or less | schematic | 0.5 | 1.0 | 0.5 | 0.5 | 0.5 |
 | | | extracted | 1.0 | 1.0 | 0.5 | 1.0 | 1.0 |
@@ -140,7 +140,7 @@ topic.
 | | | extracted | 165 | 185 | 145 | 165 | 165 |
 | Settle after a TRIM write, 15 to 16 and 8 to 24 (ns), project row | 200 or less | schematic | 105 | 105 | 85 | 85 | 105 |
 | | | extracted | 165 | 165 | 145 | 145 | 165 |
-| Bias resistor's share of the ramp noise at the trimmed code (%), project row | 0.1 or more | schematic | 2.38 | 2.40 | 2.36 | 2.61 | 2.16 |
+| Bias resistor's share of the ramp noise at the trimmed code (%), project row | 0.1 or more | schematic | 2.38 | 2.40 | 2.36 | 2.60 | 2.15 |
 | | | extracted | 2.43 | 2.40 | 2.53 | 2.62 | 2.26 |
 | Ramp swing relative to 1.8 V, 27 C (%), project row | 87 to 113 | schematic | **85.5 to 114.4** | **85.7 to 114.2** | **85.3 to 114.6** | **86.4 to 113.6** | **84.4 to 115.4** |
 | | | extracted | **85.4 to 114.5** | **85.6 to 114.3** | **85.2 to 114.8** | **86.4 to 113.6** | **84.2 to 115.7** |

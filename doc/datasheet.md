@@ -132,9 +132,9 @@ the codes spread wider than the transistors alone would set them, from 7 at fast
 |---|---|---|
 | 50 samples at slow, each trimmed there (ns) | 4.976 to 5.030 | extracted, sign-off run |
 | Codes chosen for those samples | 19 to 23 | extracted, sign-off run |
-| Block spread, I(16) and V_trip (1 sigma) | 0.88 % and 3.3 mV | extracted leaves, 200 samples |
-| Untrimmed delay spread at code 16 (1 sigma) | 32 ps | model, mismatch |
-| 10,000 draws, each trimmed (ns) | 4.960 to 5.041, mean 5.001, sigma 16 ps | model, mismatch |
+| Block spread, I(16) and V_trip (1 sigma) | 0.81 % and 3.3 mV | extracted leaves, 200 samples |
+| Untrimmed delay spread at code 16 (1 sigma) | 31 ps | model, mismatch |
+| 10,000 draws, each trimmed (ns) | 4.961 to 5.042, mean 5.001, sigma 16 ps | model, mismatch |
 | Codes chosen for those draws | 18 to 22 | model, mismatch |
 | Draws outside 4.85 to 5.15 ns | 0 | model, mismatch |
 
@@ -142,7 +142,10 @@ The mismatch model fits a normal distribution to the trip point and to the base 
 the 200 block samples, moves the model's slow delay table by each draw, and runs the production
 trim on it. It leaves out the change of the trip lag with slope. Its codes sit about one lower than
 the transistors' because the model reads 0.7 % low at slow. The wider trip inverter of the split
-ramp took the trip point's spread from 4.5 to 3.3 mV.
+ramp took the trip point's spread from 4.5 to 3.3 mV. The block samples draw their mismatch in netlist order, and
+trigger_control, the trip inverter's load, stands ahead of the mirror, so its ten new devices
+moved every later draw of the same seeds: I(16)'s spread went from 0.88 to 0.81 % with no change
+to the mirror.
 
 ## Supply current, jitter and timing
 
