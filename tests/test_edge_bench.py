@@ -1,7 +1,6 @@
 """The trigger edge bench's arithmetic, and the bench on a stand-in whose edge term is known."""
 import math
 import os
-import shutil
 
 import pytest
 
@@ -122,20 +121,10 @@ def test_edge_template_needs_the_trigger_pulse_and_one_transient():
 # the bench on the stand-in
 
 @pytest.fixture
-def edge_run(tmp_path, monkeypatch):
-    """A project root with the stand-in, and what signoff gives the command at 1.8 V and 27 C."""
-    for name in ("benches/delay.sp", "benches/fixture.spice"):
-        os.makedirs(tmp_path / os.path.dirname(name), exist_ok=True)
-        shutil.copy(os.path.join(ROOT, name), tmp_path / name)
-    os.makedirs(tmp_path / "spice")
-    (tmp_path / "spice/delay_generator.spice").write_text("* the top comes with signoff's netlist\n")
-    (tmp_path / "cells.spice").write_text(MACRO)
-    (tmp_path / "header.spice").write_text(HEADER)
-    monkeypatch.chdir(tmp_path)
-    for name, value in dict(SIGNOFF_HEADER=tmp_path / "header.spice", SIGNOFF_NETLIST=tmp_path / "cells.spice",
-                            SIGNOFF_DIR=tmp_path, SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27").items():
-        monkeypatch.setenv(name, str(value))
-    return tmp_path
+def edge_run(command_root):
+    """A project root with the stand-in as the macro."""
+    return command_root(("benches/delay.sp", "benches/fixture.spice"), MACRO, HEADER,
+                        top="* the top comes with signoff's netlist\n")
 
 
 def test_edge_bench_on_the_stand_in(edge_run, capsys):

@@ -1,13 +1,10 @@
 """The jitter bench on stand-ins whose ramp, trip point and noise are known."""
 import math
-import os
-import shutil
 
 import pytest
 
 from benches import jitter_bench, ngspice
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HEADER = ".temp 27\n.param vdd=1.8\n"
 BOLTZMANN = 1.380649e-23
 
@@ -75,20 +72,10 @@ def known_rms_ps(code):
 
 
 @pytest.fixture
-def jitter_run(tmp_path, monkeypatch):
-    """A project root with the stand-ins, and what signoff gives the command at 1.8 V and 27 C."""
-    for name in ("benches/delay.sp", "benches/jitter.sp", "benches/jitter_noise.sp", "benches/fixture.spice"):
-        os.makedirs(tmp_path / os.path.dirname(name), exist_ok=True)
-        shutil.copy(os.path.join(ROOT, name), tmp_path / name)
-    os.makedirs(tmp_path / "spice")
-    (tmp_path / "spice/delay_generator.spice").write_text(MACRO)
-    (tmp_path / "cells.spice").write_text(LEAVES)
-    (tmp_path / "header.spice").write_text(HEADER)
-    monkeypatch.chdir(tmp_path)
-    for name, value in dict(SIGNOFF_HEADER=tmp_path / "header.spice", SIGNOFF_NETLIST=tmp_path / "cells.spice",
-                            SIGNOFF_DIR=tmp_path, SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27").items():
-        monkeypatch.setenv(name, str(value))
-    return tmp_path
+def jitter_run(command_root):
+    """A project root with the stand-ins for the top and its leaves."""
+    return command_root(("benches/delay.sp", "benches/jitter.sp", "benches/jitter_noise.sp", "benches/fixture.spice"),
+                        LEAVES, HEADER, top=MACRO)
 
 
 SPLIT = [f"share_{integral}_{group}_pct" for integral in ("band", "window")

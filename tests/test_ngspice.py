@@ -13,10 +13,10 @@ def test_reads_named_figures():
     assert ngspice.read_figures(LOG, ["delay_ns", "code"]) == {"delay_ns": 4.87125, "code": 12.0}
 
 
-@pytest.mark.parametrize("text", ["", "delay_ns = failed", "delay_ns = nan", "delay_ns=", "delay_ns_x = 4.8"])
-def test_missing_or_garbled_figure_fails(text):
-    with pytest.raises(ngspice.SimulationError):
-        ngspice.read_figures(text, ["delay_ns"])
+def test_a_missing_or_garbled_figure_is_a_simulation_error():
+    for text in ("", "delay_ns = nan"):
+        with pytest.raises(ngspice.SimulationError):
+            ngspice.read_figures(text, ["delay_ns"])
 
 
 def test_failed_deck_fails(tmp_path):

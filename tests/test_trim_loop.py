@@ -1,13 +1,11 @@
 """The trim loop bench's figures, on made-up records and on a stand-in macro with a known delay."""
 import os
-import shutil
 
 import numpy
 import pytest
 
 from benches import ngspice, trim_bench, trim_loop_bench, waveform
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.8
 STEP = 20e-12
 
@@ -140,21 +138,11 @@ def kit_header():
 
 
 @pytest.fixture
-def loop_run(tmp_path, monkeypatch):
-    """A project root with the stand-in as the macro that signoff gives, at 1.8 V and 27 C."""
-    for name in ("benches/delay.sp", "benches/fixture.spice", trim_loop_bench.TEMPLATE,
-                 trim_loop_bench.SAMPLER_STAND_IN, trim_loop_bench.CELLS_SCRIPT, trim_loop_bench.SEARCH):
-        os.makedirs(tmp_path / os.path.dirname(name), exist_ok=True)
-        shutil.copy(os.path.join(ROOT, name), tmp_path / name)
-    (tmp_path / "cells.spice").write_text(MACRO)
-    (tmp_path / "header.spice").write_text(kit_header())
-    run = tmp_path / "run"
-    run.mkdir()
-    monkeypatch.chdir(tmp_path)
-    for name, value in dict(SIGNOFF_HEADER=tmp_path / "header.spice", SIGNOFF_NETLIST=tmp_path / "cells.spice",
-                            SIGNOFF_DIR=run, SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27").items():
-        monkeypatch.setenv(name, str(value))
-    return tmp_path
+def loop_run(command_root):
+    """A project root with the stand-in as the macro that signoff gives."""
+    files = ("benches/delay.sp", "benches/fixture.spice", trim_loop_bench.TEMPLATE,
+             trim_loop_bench.SAMPLER_STAND_IN, trim_loop_bench.CELLS_SCRIPT, trim_loop_bench.SEARCH)
+    return command_root(files, MACRO, kit_header(), run="run")
 
 
 def test_loop_bench_on_the_stand_in(loop_run, capsys):
