@@ -33,7 +33,13 @@ bench's 20 ps.
 History of CI times
 -------------------
 
-CI_HISTORY_NEW
+At commit 5d32eb7, with the arming latch and the ``en_edges`` and ``trigger_edge`` benches,
+``.ci/run`` from a fresh clone with an empty HOME took 13.6 minutes and 89.8 CPU minutes on a
+machine of the ``chip`` kind with 8 cores, and the rows of ``delay_generator.toml`` took 714 s of
+wall time. Run alone at tt on the same idle machine (``signoff sim``), ``en_edges`` took 64.7 CPU
+seconds and ``trigger_edge`` 63.4, so the two add about 11 CPU minutes over their five corners. The
+tree before them was run whole on that machine only while other simulations shared it (160 CPU
+minutes), so the figure of 63.5 CPU minutes for a988672 below compares machines as well as trees.
 
 ``.ci/run`` from a fresh clone with an empty HOME took 10.6 minutes and 63.5 CPU minutes (user plus
 system) at commit a988672, with the resized mirror and ramp, on a machine of the ``chip`` kind with

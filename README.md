@@ -385,8 +385,10 @@ last line is `SIGNOFF PASS` is signed off. Today the run of `signoff/delay_gener
 | `make model-mismatch` | the model's trimmed delay over 10,000 mismatch draws at slow, from 200 block mismatch samples |
 
 `make sim-BENCH` runs one bench at typical while designing (for example `make sim-code_sweep`).
-`.ci/run` from a fresh clone with an empty HOME took CI_TIME_LINE.
-The history of CI times and the choice of each bench's step are in `doc/step_check.rst`.
+`.ci/run` from a fresh clone with an empty HOME took 13.6 minutes and 89.8 CPU minutes (user plus
+system) at commit 5d32eb7 on a machine of the `chip` kind with 8 cores, where the rows of
+`delay_generator.toml` took 714 s of wall time. The history of CI times and the choice of each
+bench's step are in `doc/step_check.rst`.
 
 The configurations are `delay_generator.toml` (every row of the locked limits and the project's rows, on the extracted macro), `delay_generator_macro.toml` and one per leaf (the drawn
 cell's DRC, LVS and own rows), and `crossings.toml` (each leaf's own bench at the crossings of the

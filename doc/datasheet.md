@@ -38,8 +38,9 @@ they were. Every table figure marked extracted, model or logic is from the sign-
 tree's `.ci/run`, and the other figures printed by the same benches from that run's logs.
 
 The whole of CI (`.ci/run` from a fresh clone, every configuration with its planted faults) took
-CI_TIME_LINE. The history of CI times and the choice of the benches' steps are in
-`doc/step_check.rst`.
+13.6 minutes and 89.8 CPU minutes (user plus system) at commit 5d32eb7 on a machine of the `chip`
+kind with 8 cores, where the rows of `delay_generator.toml` took 714 s of wall time. The history of
+CI times and the choice of the benches' steps are in `doc/step_check.rst`.
 
 ## Pins
 
