@@ -420,7 +420,7 @@ a delay that does not fall with the code stops the procedure with an error.
 | `spice/wire_estimates.spice` | estimated wire loads of the top, inserted only into the copy that schematic runs simulate |
 | `layout/` | one Magic Tcl script per cell and one for the macro |
 | `delaygen/` | the product's Python: the tester's trim procedure (`trim.py`), the delay model (`model.py`), the model over mismatch draws (`mismatch_model.py`), the delay tables and Verilog view (`model_tables.py`), and the reader of the printed figures that the model and the tables take (`figures.py`) |
-| `benches/` | the sign-off benches (plain ngspice decks, and for the trim loop its sampler stand-in and the kit cells' extraction script), `cells/` with each drawn cell's own bench, `blocks/`, the leaves' design benches, and `model/`, the model's block benches; beside the decks, the benches' Python: the ngspice session, the drivers of the trim, model, jitter and trim loop benches and of `make model-mismatch`, the waveform and noise figures, and the flow report reader |
+| `benches/` | the sign-off benches (plain ngspice decks, and for the trim loop its sampler stand-in and the kit cells' extraction script), `cells/` with each drawn cell's own bench, `blocks/`, the leaves' design benches, and `model/`, the model's block benches; beside the decks, the benches' Python: the ngspice session, the drivers of the trim, model, jitter, trigger edge and trim loop benches and of `make model-mismatch`, the waveform and noise figures, and the flow report reader |
 | `scripts/` | set-up, netlisting, Magic and logic wrappers, the layout picture, and the step check (`step_check.py`) |
 | `rtl/` | the trim search (`trim_search.sv`) and its sampling flip-flop (`trim_sampler.sv`), and in `tb/` its testbench, reset test, behavioural macro model and the model's delay tables |
 | `flow/` | the stock OpenROAD flow's design configuration, constraints and run script for the trim search |
