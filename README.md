@@ -227,16 +227,17 @@ trigger. A latch that holds still with EN low needs EN inverted and a complex ga
 and a net more than the NAND pair, and the cell has 5.9 um2 left of its 290 um2, so we kept the
 pair (`doc/notes/trigger_control-en_edge.rst`).
 
-The `en_edges` bench runs one 500 ns transient at code 16 from an EN-low operating point. TRIG
-first toggles at 50 MHz with EN low, for the supply current. Then TRIG rises and EN rises 4 ns
-later, and plain triggers follow. A held trigger has EN fall 2.5 ns into its ramp and rise again
-17.5 ns later while TRIG is still high. Three triggers come with EN low, and finally EN rises with
-TRIG low and four triggers follow. The bench counts OUT pulses (any excursion above 10 % of VDD)
-that no TRIG rising edge with EN high started, and enabled edges that gave no pulse. Before the
-latch, EN's rise during a trigger started a pulse 7.8, 12.3, 6.0, 14.4 and 6.0 ns after EN at tt,
-slow, fast, sf and fs, and the rise after the cut ramp another. The first trigger 5 ns after EN
-rises still comes inside the wake-up, so its delay reads 8.70 ns at slow and 11.08 ns at sf, and
-with a 10 ns high phase the sf trigger ends before the ramp trips
+The `en_edges` bench runs one 500 ns transient at code 16 from an EN-low operating point. TRIG first
+toggles at 50 MHz with EN low, for the supply current. Then TRIG rises and EN rises 4 ns later, and
+plain triggers follow. A held trigger has EN fall 2.5 ns into its ramp and rise again 17.5 ns later
+while TRIG is still high. Three triggers come with EN low, and finally EN rises with TRIG low and
+four triggers follow. The bench counts OUT pulses (any excursion above 10 % of VDD) that no TRIG
+rising edge with EN high started, and enabled edges that gave no pulse. Every figure in this section
+is extracted, from the sign-off run (the lines before the latch from the same bench on the macro of
+26cbb44). Before the latch, EN's rise during a trigger started a pulse 7.8, 12.3, 6.0, 14.4 and 6.0
+ns after EN at tt, slow, fast, sf and fs, and the rise after the cut ramp another. The first trigger
+5 ns after EN rises still comes inside the wake-up, so its delay reads 8.70 ns at slow and 11.08 ns
+at sf, and with a 10 ns high phase the sf trigger ends before the ramp trips
 (`doc/notes/en_edges-wake_trigger.rst`). Inside the wake-up a delay can therefore be late or
 missing, not only early, and a trigger must come 200 ns or more after EN rises.
 

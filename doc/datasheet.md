@@ -244,7 +244,7 @@ trips. Triggers must come 200 ns or more after EN rises.
 The delay is counted from TRIG at 50 %, and a slower TRIG edge adds delay. The `trigger_edge` bench
 drives TRIG from a source with a straight 0 to 100 % ramp through the fixture's 1 kOhm (its 10 to
 90 % time is 0.8 of the figure given) and measures the delay at code 16, at 1.8 V and 27 C at
-every corner.
+every corner. Both tables below are extracted, from that bench in the sign-off run.
 
 | Delay with 100 ps edges (ns) | 4.868 | 5.442 | 4.394 | 5.234 | 4.550 |
 | Change with 200 ps edges (%) | +0.43 | +0.41 | +0.44 | +0.37 | +0.50 |
