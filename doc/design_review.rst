@@ -391,3 +391,22 @@ term (Q7, Q8).
      - ``supply_current`` and the trim codes at every corner, and the model bench's t_start (TRIG
        to the ramp's start): 98.7 uA at tt against 98.5 uA, the same codes (14, 23, 7, 20 and
        9), and t_start 1.1 to 3.9 ps longer than before the latch.
+
+A sixth reading ran the flat extraction with a slower IREF source, through power-up, and against
+the Verilog view (H11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H11
+     - A 2 pF IREF source took wake-up and settle past 200 ns, power-up took 420 to 440 ns, and
+       the view lacks the arming latch.
+     - misleads a user
+     - README, datasheet and view header state them.
+     - Transients outside the benches.

@@ -30,14 +30,18 @@ supply is that of a capacitor to VSS, because RAMP still falls from VDD to the t
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; VSS is the only substrate tie |
 | TRIG | input | rising edge starts the delay if EN was high while TRIG was last low; high at least 8 ns, low at least 1 ns (see the recovery row), any longer high gives one pulse; the delay grows with a slower edge (see Trigger edge) |
-| IREF | input | 10 uA sunk from the chip's reference; the pin sits near 1.1 to 1.2 V |
-| EN | input | high enables; low stops the output branches and holds OUT low, the reference stays biased from IREF; EN rising while TRIG is high starts no delay, and the first delay starts at the next TRIG rising edge; wait 200 ns after EN rises |
+| IREF | input | 10 uA sunk from the chip's reference, whose source is 5 MOhm with 0.5 pF; the pin sits near 1.1 to 1.2 V |
+| EN | input | high enables; low stops the output branches and holds OUT low, the reference stays biased from IREF; EN rising while TRIG is high starts no delay, and the first delay starts at the next TRIG rising edge; wait 200 ns after EN rises. The 200 ns wait does not cover power-up, and triggers in the first 420 ns after VDD and IREF come up were seen to give no pulse or a late one |
 | TRIM4..TRIM0 | input | static binary trim code, 16 at mid range; wait 200 ns after a write |
 | OUT | output | sampling pulse into the 200 fF column bus; rises 5.0 ns after TRIG, falls after TRIG falls |
 
 The pins are labelled on metal at the edge of the drawn macro: TRIG and OUT on met4 at the bottom
 edge, EN, TRIM4..TRIM0 and IREF on met4 at the top edge, VSS on met1 and VDD on met2 in the strip
 at the left edge.
+
+Every bench drives IREF from that source (`benches/fixture.spice`), and the 200 ns waits and the
+production trim hold with it. The datasheet's Operating range gives what a 2 pF source and
+power-up were seen to do, from extracted transients outside the project's benches.
 
 ```
         TRIG   EN              TRIM4..0

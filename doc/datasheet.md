@@ -48,7 +48,7 @@ CI times and the choice of the benches' steps are in `doc/step_check.rst`.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; VSS is the only substrate tie |
 | TRIG | input | rising edge starts the delay if EN was high while TRIG was last low; high at least 8 ns, low at least 1 ns; a longer high gives one pulse |
-| IREF | input | 10 uA sunk from the chip's reference; the pin sits near 1.1 to 1.2 V |
+| IREF | input | 10 uA sunk from the chip's reference, whose source is 5 MOhm with 0.5 pF; the pin sits near 1.1 to 1.2 V |
 | EN | input | high enables; low stops the output branches and holds OUT low; EN rising while TRIG is high starts no delay |
 | TRIM4..TRIM0 | input | static binary trim code, 16 at mid range |
 | OUT | output | sampling pulse into 200 fF; rises 5.0 ns after TRIG, falls after TRIG falls |
@@ -60,7 +60,11 @@ to 10 % early.
 TRIG and OUT are on met4 at the bottom edge, EN, TRIM4..TRIM0 and IREF on met4 at the top edge,
 VSS on met1 and VDD on met2 in the strip at the left edge. `make layout` writes the GDS, the LEF
 abstract and a behavioural Verilog view (`views/delay_generator.v`, delays from the model's typical
-table, without the 200 ns settling) into `build/layout`.
+table, without the 200 ns settling and without the arming latch, so an EN low pulse inside a delay
+still gives OUT in the view where the macro gives none) into `build/layout`. With TRIG rising at
+25 ns and EN low from 27 to 29 ns at code 16, the view drives OUT high at 29.84 ns in Icarus, and
+the flat extraction gives no pulse at any of the five corners (OUT stays under 0.4 mV, in a transient
+of the delay deck at commit f7a3c45 with the fixture's en_fall and en_rise at 27 and 29 ns).
 
 ## Operating range
 
@@ -69,9 +73,31 @@ table, without the 200 ns settling) into `build/layout`.
 | VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 85 | C |
 | IREF | | 10 | | uA |
+| IREF source | | 5 MOhm with 0.5 pF | | |
 | OUT load | | 200 | | fF |
 | Trigger rate | | | 50 | MHz |
 | Wait after EN rises or a TRIM write | 200 | | | ns |
+
+The 200 ns waits and the production trim hold with this source. With 2 pF on the IREF line the
+wake-up and the settle after a write were seen to take longer than 200 ns, and the trim at fast
+was seen to pick one code too high. When EN rises or a TRIM bit changes, the line switches draw
+charge from VC, which is the IREF pin, and the source's capacitance adds to VC's own, so VC
+recovers more slowly. The `wake_settle` bench with the fixture's CIREF at 2 pF gave a wake-up of
+325, 345 and 305 ns and a settle of 245, 265 and 245 ns at tt, slow and fast. The production trim
+at fast, 1.8 V and 27 C, was run as one transient from code 16, with each probe 205 ns after its
+write (8, then 24). With 2 pF the delay at code 8 read 63 ps above its settled value and the fit
+picked code 8, whose delay is 4.908 ns. With 0.5 pF it read 11 ps above and the fit picked code 7
+(4.983 ns), as the trim bench does on settled delays.
+
+The 200 ns wait does not cover power-up. Triggers in the first 420 ns after VDD and IREF come up
+were seen to give no pulse or a late one, because the 10 uA must first charge the IREF pin and the
+reference's own nodes. With VDD, IREF, EN and TRIM (code 16) ramped up together in 5 ns and the
+fixture's source, every corner behaved alike. Triggers up to 140 ns after the ramp gave no pulse,
+150 ns after the ramp the pin was still 0.16 to 0.23 V under its final level, the trigger at
+260 ns came 0.28 to 0.35 ns late, and the delay came within 9.5 ps (a quarter of the smallest code
+step) of its final value only from the trigger 420 ns after the ramp (440 ns at fs). The figures of
+the last two paragraphs are extracted, from transients of the flat extraction at commit f7a3c45
+that were run outside the project's benches, and no row of the sign-off checks them.
 
 ## Area
 
